@@ -1,0 +1,127 @@
+lna_bias block testbench
+.include circuits/lna_bias.spice
+
+* supply ramp
+vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+
+xbias vdd 0 vbn vbp vcas vref vg1 lna_bias
+
+* core decoupling on the bias lines
+xcref vref 0 cap_cmim w=60u l=60u
+xcg1 vg1 0 cap_cmim w=100u l=100u
+xccas vcas 0 cap_cmim w=30u l=30u
+xcbp vbp vdd cap_cmim w=30u l=30u
+xcbn vbn 0 cap_cmim w=30u l=30u
+
+* vg1 load, set by the load steps only
+vg1meter vg1 vg1_load 0
+iload vg1_load 0 0
+
+* core reference devices, own supply, as current probes
+vprobe vdd_probe 0 {vdd}
+vtail tail_drain 0 0.2
+xmtail tail_drain vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+edrain drain_set 0 vbp 0 1
+vpref drain_set pmos_drain 0
+xmpref pmos_drain vbp pmos_source vdd_probe sg13_lv_pmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrpref vdd_probe pmos_source 0 rppd w=0.5u l=1.65u
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set rndseed=1
+save vbn vbp vcas vref vg1 vdd i(vsupply) i(vtail) i(vpref)
+save @n.xbias.xmunit.nsg13_lv_nmos[ids] @n.xbias.xmstart.nsg13_lv_nmos[ids]
+
+* supply ramp start-up
+tran 2n 8u 0 5n
+meas tran vdd_initial find v(vdd) at=0
+meas tran iunit_initial find @n.xbias.xmunit.nsg13_lv_nmos[ids] at=0
+meas tran vbn_v avg v(vbn) from=7.5u to=8u
+meas tran vbp_v avg v(vbp) from=7.5u to=8u
+meas tran vcas_v avg v(vcas) from=7.5u to=8u
+meas tran vref_v avg v(vref) from=7.5u to=8u
+meas tran vg1_v avg v(vg1) from=7.5u to=8u
+meas tran isupply avg i(vsupply) from=7.5u to=8u
+meas tran itail avg i(vtail) from=7.5u to=8u
+meas tran ipref avg i(vpref) from=7.5u to=8u
+meas tran iunit avg @n.xbias.xmunit.nsg13_lv_nmos[ids] from=7.5u to=8u
+meas tran istart avg @n.xbias.xmstart.nsg13_lv_nmos[ids] from=7.5u to=8u
+
+* last time each line is outside 1 % of its final value
+let outside = abs(v(vbn)/vbn_v - 1) gt 0.01
+let settle_vbn = vecmax(time*outside)
+let outside = abs(v(vbp)/vbp_v - 1) gt 0.01
+let settle_vbp = vecmax(time*outside)
+let outside = abs(v(vcas)/vcas_v - 1) gt 0.01
+let settle_vcas = vecmax(time*outside)
+let outside = abs(v(vref)/vref_v - 1) gt 0.01
+let settle_vref = vecmax(time*outside)
+let outside = abs(v(vg1)/vg1_v - 1) gt 0.01
+let settle_vg1 = vecmax(time*outside)
+let outside = abs(@n.xbias.xmunit.nsg13_lv_nmos[ids]/iunit - 1) gt 0.01
+let settle_core = vecmax(time*outside)
+let settles = vector(6)
+let settles[0] = settle_vbn
+let settles[1] = settle_vbp
+let settles[2] = settle_vcas
+let settles[3] = settle_vref
+let settles[4] = settle_vg1
+let settles[5] = settle_core
+let startup_us = 1e6*vecmax(settles)
+
+let vbn_mv = 1000*vbn_v
+let vbp_mv = 1000*vbp_v
+let vcas_mv = 1000*vcas_v
+let vref_mv = 1000*vref_v
+let vg1_mv = 1000*vg1_v
+let supply_ua = -1e6*isupply
+let core_branch_ua = 1e6*iunit
+let vbn_mirror_ua = -1e6*itail
+let vbp_mirror_ua = -1e6*ipref
+let start_leak_na = 1e9*abs(istart)
+let initial_vdd_mv = 1000*vdd_initial
+let initial_core_ua = 1e6*iunit_initial
+echo initial_vdd_mv = $&initial_vdd_mv
+echo initial_core_ua = $&initial_core_ua
+echo vbn_mv = $&vbn_mv
+echo vbp_mv = $&vbp_mv
+echo vcas_mv = $&vcas_mv
+echo vref_mv = $&vref_mv
+echo vg1_mv = $&vg1_mv
+echo supply_ua = $&supply_ua
+echo core_branch_ua = $&core_branch_ua
+echo vbn_mirror_ua = $&vbn_mirror_ua
+echo vbp_mirror_ua = $&vbp_mirror_ua
+echo start_leak_na = $&start_leak_na
+echo startup_us = $&startup_us
+set ramp_supply = $&supply_ua
+set ramp_core = $&core_branch_ua
+
+* forced start from the operating point
+op
+let forced_supply_ua = -1e6*i(vsupply)
+let forced_core_branch_ua = 1e6*@n.xbias.xmunit.nsg13_lv_nmos[ids]
+let forced_vg1_mv = 1000*v(vg1)
+let supply_mismatch = abs(forced_supply_ua/$ramp_supply - 1)
+let core_mismatch = abs(forced_core_branch_ua/$ramp_core - 1)
+let forced_mismatch_pct = 100*max(supply_mismatch, core_mismatch)
+set forced_vg1 = $&forced_vg1_mv
+echo forced_supply_ua = $&forced_supply_ua
+echo forced_core_branch_ua = $&forced_core_branch_ua
+echo forced_vg1_mv = $&forced_vg1_mv
+echo forced_mismatch_pct = $&forced_mismatch_pct
+
+* vg1 load steps
+alter iload dc = 100u
+op
+let vg1_source_shift_mv = 1000*v(vg1) - $forced_vg1
+echo vg1_source_shift_mv = $&vg1_source_shift_mv
+alter iload dc = -100u
+op
+let vg1_sink_shift_mv = 1000*v(vg1) - $forced_vg1
+echo vg1_sink_shift_mv = $&vg1_sink_shift_mv
+.endc
+
+.end

@@ -1,0 +1,46 @@
+startup bench: supply current after a 1 us ramp from zero against a forced start, TEST low
+.include circuits/lna_top.spice
+.include benches/package.spice
+.include benches/board.spice
+
+* supplies ramp from start_share of vdd, zero for the ramp run and one for the forced start
+.param start_share=0
+vsupply vdd_board 0 pwl(0 {start_share*vdd} 1u {vdd})
+vsupplyo vddo_board 0 pwl(0 {start_share*vdd} 1u {vdd})
+vtee tee 0 pwl(0 {start_share*vdd} 1u {vdd})
+vtest test_board 0 0
+
+* amplifier on its board, input at its dc block
+rsource source 0 50
+rload load 0 50
+xpackage in_board out_board vdd_board vddo_board 0 test_board det_board in out vdd vddo vss test det package
+xboard source load in_board out_board tee det_board board
+xdut in out test det vdd vddo vss lna_top
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save vsupply#branch vsupplyo#branch vtee#branch vdd_board @n.xdut.xcore.xm11.nsg13_lv_pmos[ids]
+
+* ramp from zero, sampled 3.5 us after the ramp ends
+tran 2n 5u 0 10n
+let idd = -(vsupply#branch + vsupplyo#branch + vtee#branch)
+meas tran idd_ramp avg idd from=4.5u to=5u
+meas tran fold_a avg @n.xdut.xcore.xm11.nsg13_lv_pmos[ids] from=4.5u to=5u
+meas tran supply avg v(vdd_board) from=4.5u to=5u
+
+* forced start from the full-supply operating point
+alterparam start_share=1
+reset
+tran 2n 1u 0 10n
+let idd = -(vsupply#branch + vsupplyo#branch + vtee#branch)
+meas tran idd_forced avg idd from=0.5u to=1u
+
+let idd_ratio = tran1.idd_ramp/idd_forced
+let p_mw = 1000*tran1.supply*tran1.idd_ramp
+let fold_ma = 1000*abs(tran1.fold_a)
+echo "idd_ratio = $&idd_ratio"
+echo "p_mw = $&p_mw"
+echo "fold_ma = $&fold_ma"
+.endc
+.end

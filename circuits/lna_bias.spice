@@ -1,0 +1,76 @@
+.subckt lna_bias VDD VSS VBN VBP VCAS VREF VG1
+
+* beta multiplier
+xmpdiode pmos_gate pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 12.5 uA per finger, low overdrive leaves the copies headroom
+xmpmirror cascode_gate pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; matches the diode, 50 uA
+xrcascode cascode_gate nbias VSS rppd w=1u l=17u ; sets the cascode gate so the unit drain sits near 0.2 V
+xmcascode1 nbias cascode_gate drain1 VSS sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; same finger as the unit, so its gate-source drop tracks
+xmunit drain1 nbias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one tail finger at 50 uA, so nbias is the vbn level
+xmcascode4 pmos_gate cascode_gate drain4 VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.1p as=5.1p pd=32.04u ps=32.04u ; four times the unit cascode
+xmwide drain4 nbias source4 VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.1p as=5.1p pd=32.04u ps=32.04u ; four unit fingers
+xrdegen source4 VSS VSS rppd w=2u l=15u ; sets the core current to 50 uA per branch
+xwpmos_gate pmos_gate VSS cparasitic c=10f
+xwcascode_gate cascode_gate VSS cparasitic c=5f
+xwnbias nbias VSS cparasitic c=10f
+
+* start-up
+xmpullup startup VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, 1 to 3 uA
+xmsense startup nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; outweighs the pull-up once the core passes about a tenth of its current
+xmstart pmos_gate startup VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pulls the pmos gate down while the core is off
+xwstartup startup VSS cparasitic c=3f
+
+* vbp
+* the core's pmos units (4u/0.26u at 100 uA) each sit on 1 kohm of rppd, so the
+* diode, half a unit at half its current, sits on twice that
+xmpbias vbp_raw vbp_raw vbp_source VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half a core unit at half its current
+xrpbias VDD vbp_source VSS rppd w=0.5u l=3.6u ; 2 kohm, 0.1 V like the core units
+xmnbias vbp_raw nbias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one tail finger, 50 uA
+xrvbp vbp_raw VBP VSS rppd w=0.5u l=38u ; 20 kohm filter
+xcvbp VBP VDD cap_cmim w=36u l=36u ; 2 pF, returned to the pmos sources
+xwvbp_raw vbp_raw VSS cparasitic c=5f
+
+* vbn
+xrvbn nbias VBN VSS rppd w=0.5u l=38u ; 20 kohm filter
+xcvbn VBN VSS cap_cmim w=36u l=36u ; 2 pF
+
+* vcas
+* fed from a copy of the low-overdrive mirror so that vcas holds the input device's
+* drain near 0.2 V above its source and does not rise with the supply
+xmpcas vcas_raw pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 50 uA
+xmcas vcas_raw vcas_raw vcas_source VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; one um of the cascode near its current density
+xrcas vcas_source VSS VSS rppd w=1u l=15.9u ; 4.2 kohm, 0.21 V
+xrvcas vcas_raw VCAS VSS rppd w=0.5u l=38u ; 20 kohm filter
+xcvcas VCAS VSS cap_cmim w=26u l=26u ; 1 pF
+xwvcas_raw vcas_raw VSS cparasitic c=5f
+
+* vref
+xmpref vref_raw pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 50 uA
+xmref vref_raw vref_raw vref_source VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one pair finger near its current
+xrref vref_source VSS VSS rppd w=1u l=17.0u ; 0.2 V, stands in for the tail
+xrvref vref_raw VREF VSS rppd w=0.5u l=38u ; 20 kohm filter
+xcvref VREF VSS cap_cmim w=26u l=26u ; 1 pF
+xwvref_raw vref_raw VSS cparasitic c=5f
+
+* vg1 replica
+xmpg1 g1_raw pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 50 uA
+xmg1 g1_raw g1_raw g1_source VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; two input device fingers at its current per finger
+xrg1 g1_source VSS VSS rppd w=2u l=6.4u ; 0.9 kohm, the source node's drop at 50 uA
+xrg1f g1_raw g1_ref VSS rppd w=0.5u l=38u ; 20 kohm filter
+xcg1f g1_ref VSS cap_cmim w=36u l=36u ; 2 pF
+xwg1_raw g1_raw VSS cparasitic c=5f
+
+* vg1 buffer
+xmpload buffer_mirror buffer_mirror VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; mirror load
+xmpcopy buffer_out1 buffer_mirror VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; mirror load
+xmsensea buffer_mirror g1_drive VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pseudo-differential input, long for gain
+xmsenseb buffer_out1 g1_ref VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pseudo-differential input, long for gain
+xmpullup_out g1_drive buffer_out1 VDD VDD sg13_lv_pmos w=64u l=1u ng=8 ad=13.6p as=13.6p pd=83.4u ps=83.4u ; gate near the mirror level at 140 uA, so both input drains sit alike
+xrsink g1_drive VSS VSS rppd w=1u l=16u ; 140 uA standing, above the 100 uA load at every corner
+xccomp buffer_out1 g1_drive cap_cmim w=36u l=36u ; 2 pF miller compensation
+xrvg1 g1_drive VG1 VSS rppd w=20u l=0.6u ; 11 ohm filter, inside the 100 ohm load budget
+xcvg1 VG1 VSS cap_cmim w=58u l=58u ; 5 pF
+xwbuffer_mirror buffer_mirror VSS cparasitic c=5f
+xwbuffer_out1 buffer_out1 VSS cparasitic c=5f
+xwg1_drive g1_drive VSS cparasitic c=10f
+
+.ends lna_bias

@@ -1,0 +1,76 @@
+.subckt lna_core IN OUT VDD VDDO VSS VBN VBP VCAS VREF VG1 GSH GPR
+
+* input stage
+XM1 d1 IN s VSS sg13_lv_nmos w=800u l=0.13u ng=160 ad=152p as=153.5p pd=860.8u ps=871.4u  ; 800 um for gm near 70 mS at 4.3 mA, the noise device
+XM2 a VCAS d1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; holds M1 saturated, its drain overlap loads node A
+XRF s VSS VSS rppd w=40u l=0.7u  ; 6.3 ohm, a wide rppd bar tracks RD1 and RD2
+XCRF s VSS cap_cmim w=70u l=70u  ; 7.4 pF bypasses RF near 3 GHz, restores S21 at the top of the band
+XRA VDD a VSS rppd w=2u l=30u  ; 3.9 kohm, keeps node A high-impedance
+XM9 a VBP src9 VDD sg13_lv_pmos w=160u l=0.26u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u  ; 40 units, the rest of the input branch current
+XRS9 VDD src9 VSS rppd w=11u l=0.79u  ; 25 ohm, 100 mV of degeneration
+
+* level shifter
+XRLS GSH a VSS rppd w=1u l=11.5u  ; 3.06 kohm, G sits this times the bleed above A
+XCLS GSH a cap_cmim w=31.6u l=31.6u  ; 1.5 pF bypass, top plate on G
+XM13 GSH bleed VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 8 units, 100 uA bleed
+
+* bleed bias
+* the bleed source sits only 0.15 V below VDD at 1.08 V and 85 C, so it runs in weak
+* inversion from its own wide diode, fed by one tail finger, rather than from VBP
+XMBD bleed bleed VDD VDD sg13_lv_pmos w=16u l=0.26u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; wide diode, low overdrive
+XMBN bleed VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; one tail finger, 50 uA
+
+* output pair
+XM3 b GPR t3 VSS sg13_lv_nmos w=120u l=0.13u ng=60 ad=22.8p as=23.4p pd=142.8u ps=147.4u  ; k=2 times the replica
+XM3C OUT VDD b VSS sg13_lv_nmos w=240u l=0.13u ng=120 ad=45.6p as=46.2p pd=285.6u ps=290.2u  ; cascode, wide for headroom at 1.08 V
+XM4 d4 VREF t3 VSS sg13_lv_nmos w=120u l=0.13u ng=60 ad=22.8p as=23.4p pd=142.8u ps=147.4u  ; matches M3
+XM4C VDDO VDD d4 VSS sg13_lv_nmos w=240u l=0.13u ng=120 ad=45.6p as=46.2p pd=285.6u ps=290.2u  ; matches M3C, so both sides see the same drain voltage
+XM7 t3 VBN VSS VSS sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u  ; 120 tail fingers, 6 mA
+
+* replica pair
+XM5 d5 GPR t5 VSS sg13_lv_nmos w=60u l=0.13u ng=30 ad=11.4p as=12p pd=71.4u ps=76u  ; 1/k of the output pair
+XM6 x VREF t5 VSS sg13_lv_nmos w=60u l=0.13u ng=30 ad=11.4p as=12p pd=71.4u ps=76u  ; matches M5
+XM8 t5 VBN VSS VSS sg13_lv_nmos w=300u l=0.5u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u  ; 60 tail fingers, 1/k of M7
+
+* fold into S
+XM10 d5 VBP src10 VDD sg13_lv_pmos w=128u l=0.26u ng=32 ad=24.32p as=25.52p pd=140.2u ps=148.8u  ; 32 units, replica half current plus the fold excess
+XRS10 VDD src10 VSS rppd w=9u l=0.81u  ; 31 ohm, 100 mV of degeneration
+XM11 s VSS d5 VDD sg13_lv_pmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps=195u  ; common gate, wide for a low V_SG at D5
+
+* shunt feedback
+XM12 x VBP src12 VDD sg13_lv_pmos w=68u l=0.26u ng=17 ad=13.52p as=13.52p pd=78.76u ps=78.76u  ; 17 units, standing current of M6
+XRS12 VDD src12 VSS rppd w=5u l=0.86u  ; 59 ohm, 100 mV of degeneration
+XRD1 x IN VSS rppd w=2u l=0.9u  ; 152 ohm, shunt share with RD2
+XRD2 x VG1 VSS rppd w=4u l=2.35u  ; 170 ohm to the decoupled VG1
+XCD1 x IN cap_cmim w=14u l=14u  ; 0.29 pF lead across RD1
+
+* output
+XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band
+
+* output snubber
+* the shared ground wires couple OUT back to IN above 5 GHz, so a series
+* resistor and capacitor load OUT only there to keep mu above 1 up to 10 GHz
+XRSN OUT snub VSS rppd w=4u l=0.4u  ; 44 ohm
+XCSN snub VDDO cap_cmim w=14u l=14u  ; 0.29 pF, corner near 5 GHz
+
+* bias decoupling
+XCREF VREF VSS cap_cmim w=60u l=60u  ; 5.4 pF, VREF is AC ground for M4 and M6
+XCG1 VG1 VSS cap_cmim w=100u l=100u  ; 15 pF, RD2 returns here
+XCCAS VCAS VSS cap_cmim w=30u l=30u  ; 1.4 pF
+XCBP VBP VDD cap_cmim w=30u l=30u  ; 1.4 pF to VDD
+XCBN VBN VSS cap_cmim w=30u l=30u  ; 1.4 pF
+XCBL bleed VDD cap_cmim w=15u l=15u  ; 0.34 pF
+
+* estimated wire loads
+XWIREA a VSS cparasitic c=15f
+XWIREGSH GSH VSS cparasitic c=10f
+XWIREGPR GPR VSS cparasitic c=15f
+XWIREX x VSS cparasitic c=10f
+XWIRED5 d5 VSS cparasitic c=10f
+XWIRES s VSS cparasitic c=10f
+XWIREIN IN VSS cparasitic c=15f
+XWIREOUT OUT VSS cparasitic c=20f
+XWIREB b VSS cparasitic c=5f
+XWIRED4 d4 VSS cparasitic c=5f
+XWIRESNUB snub VSS cparasitic c=5f
+.ends lna_core

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up, with its cause
+and the fix now in the circuits or benches. Figures come from the schematic at
+the corner named, run with the project's own decks.
+
+Input device in triode
+----------------------
+The first sizing gave S21 of 6 dB and S11 of -3 dB at typical. The cascode gate
+sat at 0.85 V, which left M1 with 0.11 V across it, so its output resistance
+shunted the cascode and node A fell to about 190 ohm. The cascode gate was
+raised and later made to track the cascode's own V_GS (see below).
+
+Node A resistance
+-----------------
+With M1 saturated the mid-band loop gain was still near 1. Node A was held down
+by RA at 1 kohm and by M9 at l=0.13u (an Early voltage near 1.5 V). RA went to
+3.9 kohm and the PMOS units to l=0.26u.
+
+Input impedance with finite loop gain
+-------------------------------------
+Zin = RF/rho holds only for a large loop gain. With a loop gain near 2 the
+input sat at 120 ohm. RD1 was reduced to about 150 ohm, which raises rho to
+0.46 and brings the low-band input to 45 ohm.
+
+Stability factor above 5 GHz
+----------------------------
+mu fell to 0.59 at 10 GHz. The four ground wires are common to IN and OUT, so
+above 5 GHz the output pad and the input pad couple through 0.25 nH, and the
+decoupling capacitor made it worse. A series 44 ohm and 0.29 pF snubber from
+OUT to VDDO loads the output only there. A snubber to VSS was tried and made
+mu 0.08, because its current then flows in the shared ground wires.
+
+Gain collapse at 1.08 V and 85 C
+--------------------------------
+S21 was 4.5 dB at the slow corner. The PMOS sources ran at a V_SG near 0.96 V
+and needed 0.45 V across them, the bleed source M13 had only 0.13 V, the level
+shift collapsed, M9 and M10 went into triode and the fold excess through M11
+fell to zero, so both loops opened. The bleed now comes from its own wide diode
+in weak inversion, fed by one tail finger. The PMOS unit is 4u/0.26u with 0.1 V
+of rppd degeneration, and M10 carries a larger fold excess. The output cascode
+was widened to keep M3 saturated.
+
+Cascode gate following the supply
+---------------------------------
+A resistor-fed VCAS rose to 1.14 V at the fast corner while node A fell to
+0.40 V, so M2 went into triode and S21 ripple reached 2.8 dB. VCAS is now a
+diode and a 0.21 V rppd drop fed from a copy of the bias mirror, which does not
+move with the supply.
+
+Inductive input impedance
+-------------------------
+The loop gain falls above the pole at node A, so Zin rose to 95 + j78 ohm at
+1.7 GHz and S11 was -5.3 dB at slow_cold. A 0.29 pF lead capacitor across RD1
+raises the shunt feedback at the top of the band, and 7.4 pF across RF lifts
+the series loop there and restores the S21 that the lead takes away.
+
+Output pair imbalance
+---------------------
+M4 drained straight into VDDO with 1 V across it while M3 had 0.39 V, so the
+output pair split 2.4 and 3.6 mA. M4 now has its own cascode matching M3's.
+
+Replica pair imbalance
+----------------------
+M12 supplied less than half the replica tail, so the loop moved G 55 mV above
+VREF, M5 took most of the tail and the fold excess shrank. M12 went from 15 to
+17 units and VG1 is made by a replica at M1's own current per finger.
+
+Noise figure
+------------
+The first cut read 5.1 dB at typical and 6.3 dB at slow. M9's channel noise was
+the largest term, then M1 and RF. M1 was widened to 800 um, RF lowered to 6.3
+ohm and the PMOS sources degenerated. Typical now reads 4.3 dB and slow 5.0 dB,
+still over the 4.5 dB limit; it is on the pending list.
+
+Phase margin measure
+--------------------
+At the fast corner the loop gain picks up about 250 degrees below 100 MHz from
+the dc blocks and bias tee, so a phase unwrapped from 1 MHz gave a margin of
+422 degrees. The measure now takes the principal phase at each unity crossing
+and fails unless the loop gain is positive at 100 MHz, which also catches a
+probe or sign error.
+
+Bench faults
+------------
+The startup deck set its forced start with ``alterparam vstart={vdd}``, which
+signoff's header order leaves undefined; it now scales the ramp by a plain
+parameter. The noise deck lost its spectrum because ngspice leaves the
+integrated-noise plot current after ``noise``; it selects the spectrum plot by
+name.

@@ -1,0 +1,101 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from measure import detector, loop, noise, sparams, tone
+from measure.wrdata import read_wrdata
+
+
+def data_file(name):
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def sp_figures(arguments):
+    net = sparams.load_network(data_file("sp.dat"))
+    figures = sparams.band_figures(net)
+    figures["mu_min"] = sparams.mu_min(net)
+    figures["s21_1g2_db"] = sparams.at_frequency_db(net, 1.2e9)
+    return figures
+
+
+def noise_figures(arguments):
+    frequency, vectors = read_wrdata(data_file("noise.dat"), ["inoise_full", "inoise_nodet"])
+    return {
+        "nf_max_db": noise.band_max_nf_db(frequency, vectors["inoise_full"]),
+        "det_cost_db": noise.det_cost_db(frequency, vectors["inoise_full"], vectors["inoise_nodet"]),
+    }
+
+
+def loop_figures(arguments):
+    frequency, vectors = read_wrdata(data_file("loop.dat"), ["loop_gain"])
+    return {
+        "pm_deg": loop.phase_margin_deg(frequency, vectors["loop_gain"]),
+        "loop_gain_1g7": loop.gain_at(frequency, vectors["loop_gain"], 1.7e9),
+    }
+
+
+def det_figures(arguments):
+    time, vectors = read_wrdata(data_file("det.dat"), ["det"])
+    levels = detector.step_levels(time, vectors["det"], arguments.first, arguments.hold, arguments.count)
+    return {
+        "monotonic": detector.is_monotonic(levels),
+        "slope_min_mv_db": detector.slope_min_mv_db(levels),
+        "settle_ns": detector.settle_ns(time, vectors["det"], arguments.first, arguments.hold, levels),
+        "det_first_mv": levels[0] * 1e3,
+        "det_last_mv": levels[-1] * 1e3,
+    }
+
+
+def function_figures(arguments):
+    time, vectors = read_wrdata(data_file("function.dat"), ["out"])
+    stop = time[-1] if arguments.stop is None else arguments.stop
+    amplitude = tone.tone_amplitude(time, vectors["out"], arguments.freq, arguments.start, stop)
+    return {"gain_db": tone.transducer_gain_db(amplitude, arguments.pin_dbm)}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures from a bench's wrdata file in $SIGNOFF_DIR")
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    benches.add_parser("sp", help="sp.dat: S-parameters").set_defaults(measure=sp_figures)
+    benches.add_parser("noise", help="noise.dat: input-referred noise").set_defaults(measure=noise_figures)
+
+    benches.add_parser("loop", help="loop.dat: loop gain at G").set_defaults(measure=loop_figures)
+
+    bench = benches.add_parser("det", help="det.dat: detector steps")
+    bench.add_argument("--first", type=float, default=1.0e-6, help="start of the first level (s)")
+    bench.add_argument("--hold", type=float, default=450e-9, help="time each level is held (s)")
+    bench.add_argument("--count", type=int, default=7, help="number of levels")
+    bench.set_defaults(measure=det_figures)
+
+    bench = benches.add_parser("function", help="function.dat: tone at the load")
+    bench.add_argument("--freq", type=float, default=1.2e9, help="tone frequency (Hz)")
+    bench.add_argument("--pin-dbm", type=float, default=-40.0, help="available source power (dBm)")
+    bench.add_argument("--start", type=float, required=True, help="start of the fit span (s)")
+    bench.add_argument("--stop", type=float, default=None, help="end of the fit span (s), the last sample when left out")
+    bench.set_defaults(measure=function_figures)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        figures = arguments.measure(arguments)
+    except ValueError as error:
+        print(f"measure.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    figures = {name: float(value) for name, value in figures.items()}
+    bad = [name for name, value in figures.items() if math.isnan(value)]
+    if bad:
+        print(f"measure.post {arguments.bench}: no value for {', '.join(bad)}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

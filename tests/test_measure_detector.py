@@ -1,0 +1,131 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.detector import is_monotonic, settle_ns, slope_min_mv_db, step_levels
+
+T_FIRST = 1e-6
+HOLD = 450e-9
+# dense after each step and sparse towards its end, like simulator steps
+SETTLING = np.linspace(0, 1, 601)[1:] ** 3
+
+
+def window_times(count, fractions):
+    times = [0.0, T_FIRST]
+    for i in range(count):
+        times.extend(T_FIRST + (i + fractions) * HOLD)
+    return np.array(times)
+
+
+def by_window(levels, fractions, shape):
+    """Samples of shape(i, seconds into window i) over every window."""
+    value = [levels[0], levels[0]]
+    for i in range(len(levels)):
+        value.extend(shape(i, fractions * HOLD))
+    return window_times(len(levels), fractions), np.array(value)
+
+
+def stepped(levels, taus, fractions=SETTLING):
+    """Each step rises from the level before it with its own time constant."""
+
+    def shape(i, elapsed):
+        if i == 0:
+            return np.full_like(elapsed, levels[0])
+        return levels[i - 1] + (levels[i] - levels[i - 1]) * (1 - np.exp(-elapsed / taus[i - 1]))
+
+    return by_window(levels, fractions, shape)
+
+
+def test_levels_of_settled_steps():
+    levels = [0.100, 0.104, 0.109, 0.112]
+    time, value = stepped(levels, [30e-9] * 3)
+    np.testing.assert_allclose(step_levels(time, value, T_FIRST, HOLD, 4), levels, atol=1e-7)
+
+
+def test_levels_average_only_the_tail():
+    # a ramp in each window, sampled far more densely early in the tail
+    fractions = np.r_[np.linspace(0.001, 0.8, 50), np.linspace(0.801, 0.9, 100), 0.95, 1.0]
+    levels = np.array([0.100, 0.105, 0.108])
+    time, value = by_window(levels, fractions, lambda i, elapsed: levels[i] + 0.01 * elapsed / HOLD)
+
+    np.testing.assert_allclose(step_levels(time, value, T_FIRST, HOLD, 3), levels + 0.009, atol=1e-7)
+    np.testing.assert_allclose(step_levels(time, value, T_FIRST, HOLD, 3, tail=0.5), levels + 0.0075, atol=1e-7)
+
+
+def test_levels_outside_data():
+    time, value = stepped([0.100, 0.104], [30e-9])
+    with pytest.raises(ValueError, match="does not cover"):
+        step_levels(time, value, T_FIRST, HOLD, 3)
+    with pytest.raises(ValueError, match="does not cover"):
+        step_levels(time, value, -10e-9, HOLD, 2)
+
+
+def test_levels_bad_input():
+    time, value = stepped([0.100, 0.104], [30e-9])
+    value[10] = math.nan
+    with pytest.raises(ValueError):
+        step_levels(time, value, T_FIRST, HOLD, 2)
+    with pytest.raises(ValueError):
+        step_levels(time[:-1], value, T_FIRST, HOLD, 2)
+
+
+def test_monotonic():
+    assert is_monotonic([0.100, 0.102, 0.105]) == 1
+    assert is_monotonic([0.100, 0.102, 0.102]) == 0
+    assert is_monotonic([0.100, 0.105, 0.102]) == 0
+    assert is_monotonic([0.105, 0.102, 0.100]) == 0
+    with pytest.raises(ValueError):
+        is_monotonic([0.100])
+
+
+def test_slope_least_in_both_orders():
+    assert slope_min_mv_db([0.100, 0.104, 0.107, 0.112]) == pytest.approx(3.0)
+    assert slope_min_mv_db([0.100, 0.105, 0.108, 0.112]) == pytest.approx(3.0)
+    assert slope_min_mv_db([0.100, 0.104, 0.107, 0.112], step_db=0.5) == pytest.approx(6.0)
+    assert slope_min_mv_db([0.112, 0.107, 0.104, 0.100]) == pytest.approx(-5.0)
+    with pytest.raises(ValueError):
+        slope_min_mv_db([0.100, math.nan])
+
+
+@pytest.mark.parametrize("taus", [(20e-9, 50e-9, 30e-9), (50e-9, 20e-9, 30e-9), (30e-9, 20e-9, 50e-9)])
+def test_settle_slowest_step(taus):
+    levels = [0.100, 0.104, 0.109, 0.112]
+    time, value = stepped(levels, taus)
+    assert settle_ns(time, value, T_FIRST, HOLD, levels) == pytest.approx(50 * math.log(10), abs=0.05)
+
+
+def test_settle_falling_step():
+    levels = [0.108, 0.100]
+    time, value = stepped(levels, [40e-9])
+    assert settle_ns(time, value, T_FIRST, HOLD, levels) == pytest.approx(40 * math.log(10), abs=0.05)
+
+
+def test_settle_counts_the_last_entry():
+    # in at 4.5 ns, out again at 51 ns, back at 59 ns for good
+    start = T_FIRST + HOLD
+    time = np.array([0, T_FIRST, start, start + 5e-9, start + 50e-9, start + 55e-9, start + 60e-9, start + HOLD])
+    value = np.array([0.100, 0.100, 0.100, 0.110, 0.110, 0.115, 0.110, 0.110])
+    assert settle_ns(time, value, T_FIRST, HOLD, [0.100, 0.110]) == pytest.approx(59.0, abs=1e-6)
+
+
+def test_settle_never():
+    levels = [0.100, 0.110]
+    time = window_times(2, SETTLING)
+    value = np.where(time > T_FIRST + HOLD, 0.115, 0.100)
+    assert settle_ns(time, value, T_FIRST, HOLD, levels) == pytest.approx(450.0)
+
+    ringing = np.where(time > T_FIRST + HOLD, 0.110 + 0.005 * np.sin(2 * np.pi * time / 20e-9), 0.100)
+    assert settle_ns(time, ringing, T_FIRST, HOLD, levels) > 440
+
+
+def test_settle_bad_input():
+    levels = [0.100, 0.104]
+    time, value = stepped(levels, [30e-9])
+    with pytest.raises(ValueError):
+        settle_ns(time, value, T_FIRST, HOLD, levels + [0.108])
+    with pytest.raises(ValueError):
+        settle_ns(time, value, T_FIRST, HOLD, [0.100])
+    value[-1] = math.inf
+    with pytest.raises(ValueError):
+        settle_ns(time, value, T_FIRST, HOLD, levels)

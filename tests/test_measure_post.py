@@ -1,0 +1,165 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import post
+from measure.tone import emf_amplitude
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+def write(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    pairs = [line.split(" = ") for line in text.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def run(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, "-m", "measure.post", *arguments],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def shunt_c_s21(f):
+    return 2 / (2 + 2j * math.pi * f * 5e-12 * 50)
+
+
+def test_sp_subprocess(tmp_path):
+    shutil.copy(CASES / "shunt_c_sp.dat", tmp_path / "sp.dat")
+    result = run(tmp_path, "sp")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "mu_min", "s21_1g2_db"]
+    assert printed["s21_min_db"] == pytest.approx(db(shunt_c_s21(1.7e9)), abs=1e-6)
+    assert printed["s21_ripple_db"] == pytest.approx(db(shunt_c_s21(0.4e9)) - db(shunt_c_s21(1.7e9)), abs=1e-6)
+    assert printed["mu_min"] == pytest.approx(1.0, abs=1e-6)
+    assert printed["s21_1g2_db"] == pytest.approx(db(shunt_c_s21(1.2e9)), abs=1e-6)
+
+
+def test_garbled_subprocess(tmp_path):
+    text = (CASES / "shunt_c_sp.dat").read_text().splitlines()
+    text[40] = text[40][:60]
+    (tmp_path / "sp.dat").write_text("\n".join(text) + "\n")
+    result = run(tmp_path, "sp")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "line 41" in result.stderr
+
+
+def test_missing_file_subprocess(tmp_path):
+    result = run(tmp_path, "det")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "det.dat" in result.stderr
+
+
+def call(monkeypatch, capsys, folder, *arguments):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(list(arguments))
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
+def test_noise(tmp_path, monkeypatch, capsys):
+    frequency = [0.3e9, 0.4e9, 1.0e9, 1.7e9, 1.8e9]
+    unit = 4 * BOLTZMANN * 290 * 50
+    full = np.sqrt((np.array([10.0, 3.0, 4.0, 2.0, 10.0]) - 1) * unit)
+    nodet = np.sqrt((np.array([1.0, 2.5, 3.0, 2.0, 1.0]) - 1) * unit)
+    write(tmp_path / "noise.dat", ["frequency", "inoise_full", "inoise_nodet"], [frequency, full, nodet])
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "noise")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["nf_max_db"] == pytest.approx(10 * math.log10(4), abs=1e-6)
+    assert printed["det_cost_db"] == pytest.approx(10 * math.log10(4 / 3), abs=1e-6)
+
+
+def test_noise_missing_vector(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "noise.dat", ["frequency", "inoise_full"], [[0.4e9, 1.7e9], [1e-9, 1e-9]])
+    code, out, err = call(monkeypatch, capsys, tmp_path, "noise")
+    assert code != 0
+    assert out == ""
+    assert "inoise_nodet" in err
+
+
+def detector_file(path, levels, tau, first, hold):
+    time = [0.0]
+    value = [levels[0]]
+    for i, level in enumerate(levels):
+        elapsed = np.linspace(0, 1, 400)[1:] ** 2 * hold
+        previous = levels[max(i - 1, 0)]
+        time.extend(first + i * hold + elapsed)
+        value.extend(previous + (level - previous) * (1 - np.exp(-elapsed / tau)))
+    write(path, ["time", "det"], [time, value])
+
+
+def test_det(tmp_path, monkeypatch, capsys):
+    levels = 0.1 + 1e-3 * np.array([0, 4, 8, 11, 15, 19, 23])
+    detector_file(tmp_path / "det.dat", levels, 40e-9, 1e-6, 450e-9)
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["monotonic"] == 1
+    assert printed["slope_min_mv_db"] == pytest.approx(3.0, abs=1e-3)
+    assert printed["settle_ns"] == pytest.approx(40 * math.log(10), abs=0.1)
+    assert printed["det_first_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert printed["det_last_mv"] == pytest.approx(123.0, abs=1e-3)
+
+
+def test_det_options(tmp_path, monkeypatch, capsys):
+    levels = [0.100, 0.104, 0.102]
+    detector_file(tmp_path / "det.dat", levels, 20e-9, 0.5e-6, 300e-9)
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det", "--first", "0.5e-6", "--hold", "300e-9", "--count", "3")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["monotonic"] == 0
+    assert printed["slope_min_mv_db"] == pytest.approx(-2.0, abs=1e-3)
+    assert printed["settle_ns"] == pytest.approx(20 * math.log(10), abs=0.1)
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det", "--first", "0.5e-6", "--hold", "300e-9", "--count", "4")
+    assert code != 0
+    assert out == ""
+
+
+def test_function(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 40e-9, 4e-12)
+    amplitude = 10 ** (15 / 20) * emf_amplitude(-40) / 2
+    out = np.where(time > 10e-9, amplitude, 0.0) * np.cos(2 * np.pi * 1.2e9 * time)
+    write(tmp_path / "function.dat", ["time", "out"], [time, out])
+
+    code, printed, err = call(monkeypatch, capsys, tmp_path, "function", "--start", "20e-9")
+    assert code == 0, err
+    assert figures(printed)["gain_db"] == pytest.approx(15.0, abs=0.01)
+
+    code, printed, err = call(monkeypatch, capsys, tmp_path, "function", "--start", "20e-9", "--pin-dbm", "-30")
+    assert figures(printed)["gain_db"] == pytest.approx(5.0, abs=0.01)
+
+    code, printed, err = call(monkeypatch, capsys, tmp_path, "function", "--start", "20e-9", "--stop", "21e-9")
+    assert code != 0
+    assert printed == ""
