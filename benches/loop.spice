@@ -24,6 +24,9 @@ vprobe gshift gpair dc 0 ac {probe_v}
 iprobe 0 gshift dc 0 ac {probe_i}
 .param probe_v=1 probe_i=0
 
+* start the bias core from its working state
+.nodeset v(xbias.nbias)=0.45 v(xbias.pmos_gate)=0.55
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4

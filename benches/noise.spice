@@ -35,6 +35,11 @@ xboard2 source2 load2 in_board2 out_board2 tee det_board2 board
 xdut2 in2 out2 test2 det2 vdd2 vddo2 vss2 lna_top_nodet
 vtest2 test_board2 0 0
 
+* start the bias cores from their working state; a bare operating point can
+* land a mismatch sample on a false solution far outside the supplies
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+.nodeset v(xdut2.xbias.nbias)=0.45 v(xdut2.xbias.pmos_gate)=0.55
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4

@@ -44,9 +44,9 @@ xcvcas VCAS VSS cap_cmim w=26u l=26u ; 1 pF
 xwvcas_raw vcas_raw VSS cparasitic c=5f
 
 * vref
-xmpref vref_raw pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 50 uA
-xmref vref_raw vref_raw vref_source VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one pair finger near its current
-xrref vref_source VSS VSS rppd w=1u l=17.0u ; 0.2 V, stands in for the tail
+xmpref vref_raw pmos_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; 100 uA
+xmref vref_raw vref_raw vref_source VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; four pair fingers, area for a small offset
+xrref vref_source VSS VSS rppd w=2u l=20.9u ; 2.75 kohm, 0.27 V, stands in for the tail at the diode's lower current density
 xrvref vref_raw VREF VSS rppd w=0.5u l=38u ; 20 kohm filter
 xcvref VREF VSS cap_cmim w=26u l=26u ; 1 pF
 xwvref_raw vref_raw VSS cparasitic c=5f
@@ -62,8 +62,8 @@ xwg1_raw g1_raw VSS cparasitic c=5f
 * vg1 buffer
 xmpload buffer_mirror buffer_mirror VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; mirror load
 xmpcopy buffer_out1 buffer_mirror VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; mirror load
-xmsensea buffer_mirror g1_drive VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pseudo-differential input, long for gain
-xmsenseb buffer_out1 g1_ref VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pseudo-differential input, long for gain
+xmsensea buffer_mirror g1_drive VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pseudo-differential input, long for gain and area for offset
+xmsenseb buffer_out1 g1_ref VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pseudo-differential input, long for gain and area for offset
 xmpullup_out g1_drive buffer_out1 VDD VDD sg13_lv_pmos w=64u l=1u ng=8 ad=13.6p as=13.6p pd=83.4u ps=83.4u ; gate near the mirror level at 140 uA, so both input drains sit alike
 xrsink g1_drive VSS VSS rppd w=1u l=16u ; 140 uA standing, above the 100 uA load at every corner
 xccomp buffer_out1 g1_drive cap_cmim w=36u l=36u ; 2 pF miller compensation

@@ -3,14 +3,14 @@
 * input stage
 XM1 d1 IN s VSS sg13_lv_nmos w=800u l=0.13u ng=160 ad=152p as=153.5p pd=860.8u ps=871.4u  ; 800 um for gm near 70 mS at 4.3 mA, the noise device
 XM2 a VCAS d1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; holds M1 saturated, its drain overlap loads node A
-XRF s VSS VSS rppd w=40u l=0.7u  ; 6.3 ohm, a wide rppd bar tracks RD1 and RD2
-XCRF s VSS cap_cmim w=70u l=70u  ; 7.4 pF bypasses RF near 3 GHz, restores S21 at the top of the band
+XRF s VSS VSS rppd w=100u l=1.4u  ; 4.34 ohm, a wide rppd bar tracks RD1 and RD2
+XCRF s VSS cap_cmim w=100u l=100u  ; 15 pF, bypasses RF above 2.4 GHz to hold S21 at the top of the band
 XRA VDD a VSS rppd w=2u l=30u  ; 3.9 kohm, keeps node A high-impedance
 XM9 a VBP src9 VDD sg13_lv_pmos w=160u l=0.26u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u  ; 40 units, the rest of the input branch current
 XRS9 VDD src9 VSS rppd w=11u l=0.79u  ; 25 ohm, 100 mV of degeneration
 
 * level shifter
-XRLS GSH a VSS rppd w=1u l=11.5u  ; 3.06 kohm, G sits this times the bleed above A
+XRLS GSH a VSS rppd w=1u l=9.3u  ; 2.49 kohm, G sits this times the bleed above A
 XCLS GSH a cap_cmim w=31.6u l=31.6u  ; 1.5 pF bypass, top plate on G
 XM13 GSH bleed VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 8 units, 100 uA bleed
 
@@ -40,9 +40,9 @@ XM11 s VSS d5 VDD sg13_lv_pmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps
 * shunt feedback
 XM12 x VBP src12 VDD sg13_lv_pmos w=68u l=0.26u ng=17 ad=13.52p as=13.52p pd=78.76u ps=78.76u  ; 17 units, standing current of M6
 XRS12 VDD src12 VSS rppd w=5u l=0.86u  ; 59 ohm, 100 mV of degeneration
-XRD1 x IN VSS rppd w=2u l=0.9u  ; 152 ohm, shunt share with RD2
+XRD1 x IN VSS rppd w=2u l=1.4u  ; 217 ohm, shunt share with RD2
 XRD2 x VG1 VSS rppd w=4u l=2.35u  ; 170 ohm to the decoupled VG1
-XCD1 x IN cap_cmim w=14u l=14u  ; 0.29 pF lead across RD1
+XCD1 x IN cap_cmim w=12u l=12u  ; 0.22 pF lead across RD1
 
 * output
 XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band

@@ -70,9 +70,12 @@ VREF, M5 took most of the tail and the fold excess shrank. M12 went from 15 to
 Noise figure
 ------------
 The first cut read 5.1 dB at typical and 6.3 dB at slow. M9's channel noise was
-the largest term, then M1 and RF. M1 was widened to 800 um, RF lowered to 6.3
-ohm and the PMOS sources degenerated. Typical now reads 4.3 dB and slow 5.0 dB,
-still over the 4.5 dB limit; it is on the pending list.
+the largest term, then M1 and RF. M1 was widened to 800 um and the PMOS sources
+were given 0.1 V of rppd degeneration, which left 5.0 dB at slow. RF was then
+lowered to 4.3 ohm with RD1 raised to 217 ohm to keep the match, which raises
+S21 by about 1.5 dB and shrinks the share of every noise source behind the
+input stage. The lead capacitor across RD1 went to 0.22 pF and the capacitor
+across RF to 15 pF to hold the flatness.
 
 Phase margin measure
 --------------------
@@ -82,8 +85,38 @@ the dc blocks and bias tee, so a phase unwrapped from 1 MHz gave a margin of
 and fails unless the loop gain is positive at 100 MHz, which also catches a
 probe or sign error.
 
+Level shift at fast and 85 C
+----------------------------
+The bleed through R_LS comes from the constant-gm current, which rises by half
+from slow to fast at 85 C, so with R_LS at 3.1 kohm node A fell to 0.44 V at
+ff, 85 C and 1.08 V, M2 went into triode and S21 flatness read 1.47 dB. R_LS is
+now 2.5 kohm, which keeps M2 saturated there (flatness 0.68 dB) and still
+leaves M9 its headroom at slow. The crossing is kept as the project's own rows.
+
+Mismatch through VREF
+---------------------
+After the level shift was lowered, 40 mismatch samples at slow spread S21 by a
+sigma of 0.36 dB, worst -0.94 dB against the 1 dB limit. Switching mismatch off
+block by block put 0.20 dB of that sigma on the VREF generator, a single
+2u/0.13u diode, because S21 at slow moves about 34 dB per volt of VREF through
+the tail and level-shift headroom. The diode is now four pair fingers at twice
+the current, and the VG1 buffer's input pair is four times larger. The spread is
+now a sigma of 0.23 dB, worst -0.53 dB.
+
+False operating point
+---------------------
+One slow mismatch sample read S21 of -28 dB. Its operating point had converged
+with the bias core's gate node at -10 V, a numerical solution outside the
+supplies, and the S-parameters were taken around it. The small-signal and det
+decks now start the operating point with a nodeset on the bias core's two gate
+nodes. The start-up bench still begins from a supply ramp with no nodeset.
+
 Bench faults
 ------------
+The det deck's tone came from ``pwl()`` in a b source, which extrapolates past
+its last point, so the top level kept growing and its settling read 289 ns at
+slow_cold. The table now ends with a point that holds the top level.
+
 The startup deck set its forced start with ``alterparam vstart={vdd}``, which
 signoff's header order leaves undefined; it now scales the ramp by a plain
 parameter. The noise deck lost its spectrum because ngspice leaves the

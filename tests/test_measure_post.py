@@ -163,3 +163,23 @@ def test_function(tmp_path, monkeypatch, capsys):
     code, printed, err = call(monkeypatch, capsys, tmp_path, "function", "--start", "20e-9", "--stop", "21e-9")
     assert code != 0
     assert printed == ""
+
+
+def test_loop(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(6, 10.3, 400)
+    s = 1j * frequency
+    gain = 30.0 / ((1 + s / 1e8) * (1 + s / 2e9))
+    write(tmp_path / "loop.dat", ["frequency", "loop_gain", "loop_gain"], [frequency, gain.real, gain.imag])
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "loop")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["pm_deg"] == pytest.approx(46.7, abs=0.5)
+    assert printed["loop_gain_1g7"] == pytest.approx(abs(30.0 / ((1 + 17j) * (1 + 0.85j))), rel=0.01)
+
+
+def test_loop_real_vector_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "loop.dat", ["frequency", "loop_gain"], [[1e6, 1e9, 2e10], [10.0, 1.0, 0.1]])
+    code, out, err = call(monkeypatch, capsys, tmp_path, "loop")
+    assert code != 0
+    assert out == ""

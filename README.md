@@ -39,7 +39,47 @@ benches/package.spice and benches/board.spice.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/lna.toml` on the schematic
+netlists with estimated wire loads (no layout is drawn yet), at the four locked
+corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss,
+1.08 V, -40 C, wcs) and fast (ff, 1.32 V, -40 C, bcs). The last three rows are
+the project's own, at ff with 85 C and 1.08 V. Mismatch is 40 fixed-seed samples at
+slow. The table is printed by doc/results.py from that run's values. The run
+ended in SIGNOFF OPEN, with only the model row open.
+
+| Row | Limit | Unit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|---|
+| s21 | at least 10 | dB | 16.33 | 14.83 | 16.01 | 16.55 |
+| s21_flatness | at most 1.5 | dB | 0.1945 | 0.532 | 0.7202 | 0.143 |
+| s11 | at most -8 | dB | -13.77 | -13.16 | -9.303 | -12.96 |
+| nf | at most 4.5 | dB | 3.617 | 4.33 | 3.169 | 3.03 |
+| s21_mismatch | at least -1, at most 1 | dB |  | -0.53 to 0.42 (40 samples) |  |  |
+| phase_margin | at least 55 | deg | 81.54 | 97.32 | 83.99 | 80.18 |
+| mu | at least 1 |  | 1.203 | 1.19 | 1.184 | 1.207 |
+| startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 |
+| power | at most 20 | mW | 18.79 |  |  |  |
+| det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |
+| det_slope | at least 2 | mV/dB | 8.92 | 6.421 | 9.422 | 8.949 |
+| det_settling | at most 200 | ns | 121.3 | 146.3 | 147.1 | 98.92 |
+| function_typical | at least 10 | dB | 16.46 |  |  |  |
+| function | at least 10 | dB | 16.46 | 15.22 | 16.56 | 16.62 |
+| model_agreement | at most 0.5 | dB | not measured |  |  |  |
+| iip3 | at least -8 | dBm | not measured |  |  |  |
+| det_nf_cost | at most 0.2 | dB | 0.002481 | 0.003824 | 0.002122 | 0.00173 |
+| core_area | no limit | um2 | not measured |  |  |  |
+| s21_fast_hot | at least 10 | dB |  |  |  | 14.98 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  | 0.8352 (fast temp=85 vdd=1.08) |
+| s11_fast_hot | at most -8 | dB |  |  |  | -21.53 (fast temp=85 vdd=1.08) |
+
+![S21, S11 and noise figure at the four corners](doc/lna_curves.png)
+
+The curves are drawn by doc/plots.py from the same run. The loop bench also
+prints the loop gain at 1.7 GHz, 0.82 at typical and 0.61 to 0.84 over the
+corners, far below the 2.5 first budgeted. Node A carries about
+0.40 pF (an operating-point estimate at typical that counts the pair gate
+capacitance whole, seen through C_LS), mostly gate and drain overlap. The match
+at the top of the band comes from the lead capacitor across RD1 and the bypass
+across RF instead, which doc/failures.rst describes.
 
 ## Use
 
