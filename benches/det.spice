@@ -24,7 +24,7 @@ xboard source load in_board out_board tee det_board board
 xdut in out test det vdd vddo vss lna_top
 
 * start the bias core from its working state; a bare operating point can
-* land a mismatch sample on a false solution far outside the supplies
+* land on a false solution far outside the supplies
 .nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
 
 .control

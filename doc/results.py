@@ -24,13 +24,13 @@ def main(values_path):
     specs = OrderedDict((s["name"], s) for s in limits["spec"] + own.get("spec", []))
 
     values = OrderedDict()
+    samples = []
     with open(values_path) as handle:
         for row in csv.DictReader(handle):
             if "sample" in row["where"]:
-                continue
-            values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
-    with open(values_path) as handle:
-        samples = [float(r["value"]) for r in csv.DictReader(handle) if "sample" in r["where"]]
+                samples.append(float(row["value"]))
+            else:
+                values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
