@@ -4,7 +4,8 @@
 XM1 d1 IN s VSS sg13_lv_nmos w=800u l=0.13u ng=160 ad=152p as=153.5p pd=860.8u ps=871.4u  ; 800 um for gm near 70 mS at 4.3 mA, the noise device
 XM2 a VCAS d1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; holds M1 saturated, its drain overlap loads node A
 XRF s VSS VSS rppd w=100u l=1.4u  ; 4.34 ohm, a wide rppd bar tracks RD1 and RD2
-XCRF s VSS cap_cmim w=100u l=100u  ; 15 pF, bypasses RF above 2.4 GHz to hold S21 at the top of the band
+XCRF1 s VSS cap_cmim w=71u l=71u  ; 7.5 pF, half of the RF bypass that holds S21 at the top of the band
+XCRF2 s VSS cap_cmim w=71u l=71u  ; second half, each device inside the kit's 75 um MIM limit
 XRA VDD a VSS rppd w=2u l=30u  ; 3.9 kohm, keeps node A high-impedance
 XM9 a VBP src9 VDD sg13_lv_pmos w=160u l=0.26u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u  ; 40 units, the rest of the input branch current
 XRS9 VDD src9 VSS rppd w=11u l=0.79u  ; 25 ohm, 100 mV of degeneration
@@ -38,10 +39,28 @@ XRS10 VDD src10 VSS rppd w=9u l=0.81u  ; 31 ohm, 100 mV of degeneration
 XM11 s VSS d5 VDD sg13_lv_pmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps=195u  ; common gate, wide for a low V_SG at D5
 
 * shunt feedback
-XM12 x VBP src12 VDD sg13_lv_pmos w=68u l=0.26u ng=17 ad=13.52p as=13.52p pd=78.76u ps=78.76u  ; 17 units, standing current of M6
-XRS12 VDD src12 VSS rppd w=5u l=0.86u  ; 59 ohm, 100 mV of degeneration
-XRD1 x IN VSS rppd w=2u l=1.4u  ; 217 ohm, shunt share with RD2
-XRD2 x VG1 VSS rppd w=4u l=2.35u  ; 170 ohm to the decoupled VG1
+XM12 x g12 src12 VDD sg13_lv_pmos w=60u l=0.26u ng=15 ad=12p as=12p pd=69.2u ps=69.2u  ; 15 times the diode, half the replica tail
+XRS12 VDD src12 VSS rppd w=5u l=1.03u  ; 67 ohm, 100 mV of degeneration
+
+* m12 reference
+* two tail fingers copy the replica tail's current density, so M12 gives half
+* the tail at every corner and G settles at VREF
+XM12N r12 VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u  ; two tail fingers, 1/30 of M8
+XM12C p12 VREF r12 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u  ; two pair fingers, hold r12 at the tail's level
+XM12D p12 p12 src12d VDD sg13_lv_pmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; one pmos unit as the mirror diode
+XRS12D VDD src12d VSS rppd w=1u l=3.6u  ; 1 kohm, the unit's degeneration
+XR12F p12 g12 VSS rppd w=0.5u l=38u  ; 20 kohm, with C12F filters the diode's noise
+XC12F g12 VDD cap_cmim w=30u l=30u  ; 1.4 pF, pole near 6 MHz
+* rd1 and rd2 from one 0.87 kohm unit bar, four and five in parallel, so rho tracks
+XRD1A x IN VSS rppd w=1u l=3.1u  ; 217 ohm for four units, shunt share with RD2
+XRD1B x IN VSS rppd w=1u l=3.1u  ; unit
+XRD1C x IN VSS rppd w=1u l=3.1u  ; unit
+XRD1D x IN VSS rppd w=1u l=3.1u  ; unit
+XRD2A x VG1 VSS rppd w=1u l=3.1u  ; 173 ohm for five units, to the decoupled VG1
+XRD2B x VG1 VSS rppd w=1u l=3.1u  ; unit
+XRD2C x VG1 VSS rppd w=1u l=3.1u  ; unit
+XRD2D x VG1 VSS rppd w=1u l=3.1u  ; unit
+XRD2E x VG1 VSS rppd w=1u l=3.1u  ; unit
 XCD1 x IN cap_cmim w=12u l=12u  ; 0.22 pF lead across RD1
 
 * output
@@ -55,7 +74,8 @@ XCSN snub VDDO cap_cmim w=14u l=14u  ; 0.29 pF, corner near 5 GHz
 
 * bias decoupling
 XCREF VREF VSS cap_cmim w=60u l=60u  ; 5.4 pF, VREF is AC ground for M4 and M6
-XCG1 VG1 VSS cap_cmim w=100u l=100u  ; 15 pF, RD2 returns here
+XCG1A VG1 VSS cap_cmim w=71u l=71u  ; 7.5 pF, RD2 returns here
+XCG1B VG1 VSS cap_cmim w=71u l=71u  ; second half of 15 pF
 XCCAS VCAS VSS cap_cmim w=30u l=30u  ; 1.4 pF
 XCBP VBP VDD cap_cmim w=30u l=30u  ; 1.4 pF to VDD
 XCBN VBN VSS cap_cmim w=30u l=30u  ; 1.4 pF
@@ -67,6 +87,7 @@ XWIREGSH GSH VSS cparasitic c=10f
 XWIREGPR GPR VSS cparasitic c=15f
 XWIREX x VSS cparasitic c=10f
 XWIRED5 d5 VSS cparasitic c=10f
+XWIREG12 g12 VSS cparasitic c=5f
 XWIRES s VSS cparasitic c=10f
 XWIREIN IN VSS cparasitic c=15f
 XWIREOUT OUT VSS cparasitic c=20f
