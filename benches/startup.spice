@@ -20,13 +20,12 @@ xdut in out test det vdd vddo vss lna_top
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vsupply#branch vsupplyo#branch vtee#branch vdd_board @n.xdut.xcore.xm11.nsg13_lv_pmos[ids]
+save vsupply#branch vsupplyo#branch vtee#branch vdd_board
 
 * ramp from zero, sampled 3.5 us after the ramp ends
 tran 2n 5u 0 10n
 let idd = -(vsupply#branch + vsupplyo#branch + vtee#branch)
 meas tran idd_ramp avg idd from=4.5u to=5u
-meas tran fold_a avg @n.xdut.xcore.xm11.nsg13_lv_pmos[ids] from=4.5u to=5u
 meas tran supply avg v(vdd_board) from=4.5u to=5u
 
 * forced start from the full-supply operating point
@@ -38,9 +37,7 @@ meas tran idd_forced avg idd from=0.5u to=1u
 
 let idd_ratio = tran1.idd_ramp/idd_forced
 let p_mw = 1000*tran1.supply*tran1.idd_ramp
-let fold_ma = 1000*abs(tran1.fold_a)
 echo "idd_ratio = $&idd_ratio"
 echo "p_mw = $&p_mw"
-echo "fold_ma = $&fold_ma"
 .endc
 .end

@@ -4,21 +4,23 @@
 XM1 d1 IN s VSS sg13_lv_nmos w=800u l=0.13u ng=160 ad=152p as=153.5p pd=860.8u ps=871.4u  ; 800 um for gm near 70 mS at 4.3 mA, the noise device
 XM2 a VCAS d1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; holds M1 saturated, its drain overlap loads node A
 XRF s VSS VSS rppd w=100u l=1.4u  ; 4.34 ohm, a wide rppd bar tracks RD1 and RD2
-XCRF1 s VSS cap_cmim w=71u l=71u  ; 7.5 pF, half of the RF bypass that holds S21 at the top of the band
-XCRF2 s VSS cap_cmim w=71u l=71u  ; second half, each device inside the kit's 75 um MIM limit
+XCRF1 s VSS cap_cmim w=71u l=71u  ; 7.5 pF, a quarter of the RF bypass that holds S21 and NF at the top of the band
+XCRF2 s VSS cap_cmim w=71u l=71u  ; each device inside the kit's 75 um MIM limit
+XCRF3 s VSS cap_cmim w=71u l=71u  ; 30 pF in all, corner near 1.2 GHz
+XCRF4 s VSS cap_cmim w=71u l=71u  ; quarter
 XRA VDD a VSS rppd w=2u l=30u  ; 3.9 kohm, keeps node A high-impedance
 XM9 a VBP src9 VDD sg13_lv_pmos w=160u l=0.26u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u  ; 40 units, the rest of the input branch current
 XRS9 VDD src9 VSS rppd w=11u l=0.79u  ; 25 ohm, 100 mV of degeneration
 
 * level shifter
-XRLS GSH a VSS rppd w=1u l=9.3u  ; 2.49 kohm, G sits this times the bleed above A
+XRLS GSH a VSS rppd w=1u l=7.8u  ; 2.07 kohm, G sits this times the bleed above A
 XCLS GSH a cap_cmim w=31.6u l=31.6u  ; 1.5 pF bypass, top plate on G
-XM13 GSH bleed VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 8 units, 100 uA bleed
+XM13 GSH bleed VDD VDD sg13_lv_pmos w=64u l=0.26u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  ; twice the diode, 100 uA bleed, wide for 0.15 V across it
 
 * bleed bias
 * the bleed source sits only 0.15 V below VDD at 1.08 V and 85 C, so it runs in weak
 * inversion from its own wide diode, fed by one tail finger, rather than from VBP
-XMBD bleed bleed VDD VDD sg13_lv_pmos w=16u l=0.26u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; wide diode, low overdrive
+XMBD bleed bleed VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; wide diode, low overdrive
 XMBN bleed VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; one tail finger, 50 uA
 
 * output pair
@@ -39,7 +41,7 @@ XRS10 VDD src10 VSS rppd w=9u l=0.81u  ; 31 ohm, 100 mV of degeneration
 XM11 s VSS d5 VDD sg13_lv_pmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps=195u  ; common gate, wide for a low V_SG at D5
 
 * shunt feedback
-XM12 x g12 src12 VDD sg13_lv_pmos w=60u l=0.26u ng=15 ad=12p as=12p pd=69.2u ps=69.2u  ; 15 times the diode, half the replica tail
+XM12 x g12 src12 VDD sg13_lv_pmos w=90u l=0.26u ng=15 ad=18p as=18p pd=103.2u ps=103.2u  ; 15 times the diode, half the replica tail
 XRS12 VDD src12 VSS rppd w=5u l=1.03u  ; 67 ohm, 100 mV of degeneration
 
 * m12 reference
@@ -47,7 +49,7 @@ XRS12 VDD src12 VSS rppd w=5u l=1.03u  ; 67 ohm, 100 mV of degeneration
 * the tail at every corner and G settles at VREF
 XM12N r12 VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u  ; two tail fingers, 1/30 of M8
 XM12C p12 VREF r12 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u  ; two pair fingers, hold r12 at the tail's level
-XM12D p12 p12 src12d VDD sg13_lv_pmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; one pmos unit as the mirror diode
+XM12D p12 p12 src12d VDD sg13_lv_pmos w=6u l=0.26u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; a 6 um unit, low enough V_SG to leave M12C saturated at 1.08 V
 XRS12D VDD src12d VSS rppd w=1u l=3.6u  ; 1 kohm, the unit's degeneration
 XR12F p12 g12 VSS rppd w=0.5u l=38u  ; 20 kohm, with C12F filters the diode's noise
 XC12F g12 VDD cap_cmim w=30u l=30u  ; 1.4 pF, pole near 6 MHz
@@ -61,7 +63,7 @@ XRD2B x VG1 VSS rppd w=1u l=3.1u  ; unit
 XRD2C x VG1 VSS rppd w=1u l=3.1u  ; unit
 XRD2D x VG1 VSS rppd w=1u l=3.1u  ; unit
 XRD2E x VG1 VSS rppd w=1u l=3.1u  ; unit
-XCD1 x IN cap_cmim w=12u l=12u  ; 0.22 pF lead across RD1
+XCD1 x IN cap_cmim w=12.8u l=12.8u  ; 0.25 pF lead across RD1
 
 * output
 XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band
