@@ -1,17 +1,18 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp noise loop startup det function
+CROSSING_BENCHES := $(BENCHES) bias_block det_block float_test
+CROSSING_CORNERS := ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ss_high_hot
 CORNER ?= typical
+JOBS ?= $(shell nproc)
 
-.PHONY: all benches test unit signoff lock clean
+.PHONY: all benches test unit signoff crossings lock clean
 
 all: benches
 
-# typical-corner figures of every deck, one bench after another
+# typical-corner figures of every deck, in one parallel run
 benches:
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
-	done
+	signoff sim signoff/lna.toml $(BENCHES) --corner $(CORNER) -j $(JOBS)
 
 test: unit signoff
 
@@ -23,6 +24,12 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# every bench once at the crossings of the specification's ranges, outside CI
+crossings:
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
+	python3 doc/crossings.py build/crossings/spec/values.csv \
+		"signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0" > doc/crossings.rst
 
 # refresh the locked limits from the shared lock, when it is beside the project
 lock:

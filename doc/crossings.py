@@ -1,0 +1,115 @@
+"""Write doc/crossings.rst from the values of `make crossings`."""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["ss_bcs_hot", "ss_bcs_cold", "ff_wcs_cold", "ss_high_hot"]
+CONFIGS = ["signoff/lna.limits.toml", "signoff/lna.toml", "crossings/crossings.toml"]
+
+# schematic margins held before the core is drawn, tighter than the specification
+TARGETS = {"nf": ("max", 4.2), "s21_flatness": ("max", 1.2), "s11": ("max", -9.5)}
+
+
+def specs():
+    rows = {}
+    for name in CONFIGS:
+        for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def holds(value, low=None, high=None):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def limit_text(low, high):
+    parts = [f"at least {low:g}" if low is not None else "", f"at most {high:g}" if high is not None else ""]
+    return ", ".join(part for part in parts if part) or "none"
+
+
+def read_values(path):
+    values = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            corner = row["where"]
+            if corner not in CORNERS:
+                continue
+            values.setdefault(row["row"], {})[corner] = float(row["value"])
+    if not values:
+        raise ValueError(f"{path} holds no value at {', '.join(CORNERS)}")
+    return values
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for index, cells in enumerate(rows):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def main(path, command):
+    values = read_values(path)
+    rows = specs()
+    missing = [name for name in values if name not in rows]
+    if missing:
+        raise ValueError(f"no specification row for {', '.join(missing)}")
+
+    body = [["Row", "Limit"] + CORNERS]
+    misses = []
+    for name, spec in rows.items():
+        if name not in values or spec.get("stretch"):
+            continue
+        low, high = spec.get("min"), spec.get("max")
+        cells = []
+        for corner in CORNERS:
+            value = values[name].get(corner)
+            if value is None:
+                cells.append("not run")
+                continue
+            mark = "" if holds(value, low, high) else " (missed)"
+            if mark:
+                misses.append(f"{name} at {corner}: {value:.4g}")
+            cells.append(f"{value:.4g}{mark}")
+        body.append([name, limit_text(low, high)] + cells)
+
+    targets = [["Row", "Target"] + CORNERS]
+    for name, (kind, bound) in TARGETS.items():
+        low, high = (None, bound) if kind == "max" else (bound, None)
+        cells = []
+        for corner in CORNERS:
+            value = values.get(name, {}).get(corner)
+            cells.append("not run" if value is None else f"{value:.4g}" + ("" if holds(value, low, high) else " (missed)"))
+        targets.append([name, limit_text(low, high)] + cells)
+
+    text = [
+        "Crossings",
+        "=========",
+        "",
+        "The crossings of the specification's ranges that no locked corner reaches are",
+        "run outside CI. Each bench runs once at every corner below, on the schematic",
+        "with estimated wire loads, and each figure is held to its row.",
+        "",
+    ]
+    text += table([["Corner", "Process", "Supply", "Temperature", "Passives"],
+                   ["ss_bcs_hot", "ss", "1.08 V", "85 C", "bcs"],
+                   ["ss_bcs_cold", "ss", "1.08 V", "-40 C", "bcs"],
+                   ["ff_wcs_cold", "ff", "1.32 V", "-40 C", "wcs"],
+                   ["ss_high_hot", "ss", "1.32 V", "85 C", "wcs"]])
+    text += ["", f"The figures below come from ``{command}``, written by doc/crossings.py.", ""]
+    text += table(body)
+    text += ["", "Design margins", "--------------", "",
+             "Before the core is drawn the schematic keeps these margins, which extraction",
+             "is expected to use up in part.", ""]
+    text += table(targets)
+    text += ["", "Misses", "------", ""]
+    text += [f"- {miss}" for miss in misses] or ["Every row holds at every crossing."]
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: crossings.py VALUES_CSV COMMAND")
+    main(sys.argv[1], sys.argv[2])
