@@ -8,14 +8,17 @@ xbias vdd 0 vbn vbp vcas vref vg1 lna_bias
 
 * core decoupling on the bias lines
 xcref vref 0 cap_cmim w=60u l=60u
-xcg1 vg1 0 cap_cmim w=100u l=100u
+xcg1a vg1 0 cap_cmim w=71u l=71u ; 7.5 pF, half of the core's 15 pF on vg1
+xcg1b vg1 0 cap_cmim w=71u l=71u ; second half, inside the kit's 75 um MIM limit
 xccas vcas 0 cap_cmim w=30u l=30u
 xcbp vbp vdd cap_cmim w=30u l=30u
 xcbn vbn 0 cap_cmim w=30u l=30u
 
 * vg1 load, set by the load steps only
+* the core's RD2 path to node X is left out, because it damps the buffer
+* and the decoupling alone is the harder load
 vg1meter vg1 vg1_load 0
-iload vg1_load 0 0
+iload vg1_load 0 dc 0 pwl(0 0 1 0)
 
 * core reference devices, own supply, as current probes
 vprobe vdd_probe 0 {vdd}
@@ -122,6 +125,33 @@ alter iload dc = -100u
 op
 let vg1_sink_shift_mv = 1000*v(vg1) - $forced_vg1
 echo vg1_sink_shift_mv = $&vg1_sink_shift_mv
+
+* vg1 buffer load step
+* 20 uA is drawn from vg1 with 2 ns edges and released 1 us later. The
+* overshoot is the rebound beyond the settled level over the first excursion
+* from it, which for a second-order loop equals its step overshoot.
+* The supply is held at its level, because a new tran replays the ramp from zero.
+let supply_level = v(vdd)
+alter @vsupply[pwl] = [ 0 $&supply_level 1 $&supply_level ]
+alter iload dc = 0
+alter @iload[pwl] = [ 0 0 100n 0 102n 20u 1100n 20u 1102n 0 ]
+tran 0.2n 2.1u 0 1n
+meas tran settled_drawn avg v(vg1) from=0.9u to=1.1u
+meas tran settled_released avg v(vg1) from=1.9u to=2.1u
+meas tran dip_time min_at v(vg1) from=100n to=1.1u
+meas tran dip min v(vg1) from=100n to=1.1u
+meas tran dip_rebound max v(vg1) from=$&dip_time to=1.1u
+meas tran rise_time max_at v(vg1) from=1.1u to=2.1u
+meas tran rise max v(vg1) from=1.1u to=2.1u
+meas tran rise_rebound min v(vg1) from=$&rise_time to=2.1u
+let draw_overshoot = (dip_rebound - settled_drawn)/(settled_drawn - dip)
+let release_overshoot = (settled_released - rise_rebound)/(rise - settled_released)
+let vg1_overshoot_pct = 100*max(0, max(draw_overshoot, release_overshoot))
+let vg1_step_dip_mv = 1000*(settled_drawn - dip)
+let vg1_step_rise_mv = 1000*(rise - settled_released)
+echo vg1_step_dip_mv = $&vg1_step_dip_mv
+echo vg1_step_rise_mv = $&vg1_step_rise_mv
+echo vg1_overshoot_pct = $&vg1_overshoot_pct
 .endc
 
 .end

@@ -124,10 +124,14 @@ alter @vrfac[acmag] = 1
 alter @iprobe[acmag] = 0
 
 * normal mode
+* idle current from a short transient with the tone running, because a failed
+* operating point falls back silently to a transient of its own
 alter vtest dc = 0
-op
-let idle_current_ua = -1e6*i(vsupply)
-let det_idle_mv = 1000*v(det_meter)
+tran 20p 300n 0 20p
+meas tran idle avg i(vsupply) from=200n to=300n
+meas tran det_idle avg v(det_meter) from=200n to=300n
+let idle_current_ua = -1e6*idle
+let det_idle_mv = 1000*det_idle
 echo idle_current_ua = $&idle_current_ua
 echo det_idle_mv = $&det_idle_mv
 ac lin 1 1.2g 1.2g

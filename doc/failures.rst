@@ -111,6 +111,23 @@ supplies, and the S-parameters were taken around it. The small-signal and det
 decks now start the operating point with a nodeset on the bias core's two gate
 nodes. The start-up bench still begins from a supply ramp with no nodeset.
 
+VG1 buffer ringing
+------------------
+With only its decoupling on VG1 (5 pF inside lna_bias and the core's 15 pF),
+the VG1 buffer rang after a 20 uA load step. The rebound beyond the settled
+level was 45 % of the first excursion at fast and 20 to 35 % at the other
+corners. A copy of the buffer broken at the gate of its sense device read a
+phase margin of 29 degrees at fast and 36 to 48 degrees elsewhere. The output
+device drives the 20 pF with about 1 mS, so the load pole sat close to the
+crossover that the 2 pF Miller capacitor set (5 to 12 MHz). The Miller
+capacitor is now 3.9 pF with 3.2 kohm of rppd in series, which moves the
+crossover down and the Miller zero into the left half-plane near the load pole.
+The rebound is now at most 2.8 % (fast), the broken copy reads 68 to 77
+degrees, and the VG1 level is unchanged. On the whole amplifier the RD2 path
+to X damped the ringing of the old buffer away at typical and fast, but that
+path runs through the board's source at IN, so the buffer must be stable on
+its decoupling alone (row vg1_buffer_overshoot).
+
 Bench faults
 ------------
 The det deck's tone came from ``pwl()`` in a b source, which extrapolates past
@@ -122,3 +139,10 @@ signoff's header order leaves undefined; it now scales the ramp by a plain
 parameter. The noise deck lost its spectrum because ngspice leaves the
 integrated-noise plot current after ``noise``; it selects the spectrum plot by
 name.
+
+The bias_block load step first repeated the supply ramp, because a second
+``tran`` starts the PWL supply from zero again. The supply's PWL is set to its
+final level before the step. The det_block idle current read as not measured
+at slow_cold, because lna_det leaks only 39 pA there with TEST low and signoff
+took 3.9e-5 uA for a figure that lacks its unit prefix. The bench lists it in
+``as_printed``.
