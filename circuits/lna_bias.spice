@@ -65,7 +65,7 @@ xmpcopy buffer_out1 buffer_mirror VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p a
 xmsensea buffer_mirror g1_drive VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pseudo-differential input, long for gain and area for offset
 xmsenseb buffer_out1 g1_ref VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pseudo-differential input, long for gain and area for offset
 xmpullup_out g1_drive buffer_out1 VDD VDD sg13_lv_pmos w=64u l=1u ng=8 ad=13.6p as=13.6p pd=83.4u ps=83.4u ; gate near the mirror level at 140 uA, so both input drains sit alike
-xrsink g1_drive VSS VSS rppd w=1u l=16u ; 90 to 140 uA standing over the corners, far above the few microamperes RD2 draws
+xrsink g1_drive VSS VSS rppd w=1u l=16u ; 90 to 140 uA standing over the corners, above the 60 uA at most that RD2 returns into VG1
 xccomp buffer_out1 comp_zero cap_cmim w=51u l=51u ; 3.9 pF miller compensation, sets the crossover against the 20 pF on vg1
 xrzero comp_zero g1_drive VSS rppd w=0.5u l=6u ; 3.2 kohm, puts the miller zero in the left half-plane near the load pole
 xrvg1 g1_drive VG1 VSS rppd w=20u l=0.6u ; 11 ohm filter, inside the 100 ohm load budget
