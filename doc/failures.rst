@@ -128,6 +128,54 @@ to X damped the ringing of the old buffer away at typical and fast, but that
 path runs through the board's source at IN, so the buffer must be stable on
 its decoupling alone (row vg1_buffer_overshoot).
 
+Output pair split by a PMOS-to-NMOS ratio
+-----------------------------------------
+G settles where M6 takes exactly M12's current, and M12 was a PMOS unit on
+VBP, so the output pair split as a PMOS current against an NMOS tail: M3 carried
+40 % of the tail at typical. M12 is now mirrored from two tail fingers, so it
+gives half the replica tail. Fed straight into the PMOS diode, the reference
+fingers sat at a drain voltage of 0.44 V at fast while the tails sat at 0.17 V,
+and M3 carried 42.6 %. Two pair fingers at VREF (M12C) now hold the reference
+fingers at the tail node's level. With a 4 um PMOS unit as the diode, its V_SG
+of 0.81 V at slow left M12C only 56 mV and M3 carried 56.8 % at ss with bcs
+passives, 85 C and 1.08 V. The unit of M12 and its diode is now 6 um, and M3
+carries 47 to 54 % at the five corners and the four crossings.
+
+Tails below saturation
+----------------------
+M7 and M8 sit 12 to 68 mV below saturation at every corner, because the tail
+node is VREF less the pair's V_GS and VREF must leave M13 its headroom at 1.08
+V. The split of the output pair does not depend on it, since M12's reference
+fingers see the tail's own drain voltage through M12C. The tail current still
+follows the tail node, 3.5 to 7.3 mA over the corners and crossings, which
+moves power and large-signal gain. Power is held by its row at typical and the
+gain at -27 dBm by the compression row at every corner.
+
+Diode level shift
+-----------------
+R_LS was replaced by a diode-connected NMOS from G to A, so that the shift would
+follow the pairs' V_GS. Its source sits on A, and the body effect raised its V_GS
+to 0.5 V, which put A at 0.26 to 0.44 V and M2 in triode at every corner. R_LS
+came back.
+
+Headroom at slow, hot and low supply
+------------------------------------
+At ss with bcs passives, 85 C and 1.08 V, G sat at 0.97 V, M13 and M9 were 0.10
+and 0.12 V below saturation, and NF read 4.76 dB with S21 at 12.0 dB. VREF's
+drop is now 0.23 V instead of 0.27 V, the bleed source and its diode are twice
+as wide, and R_LS is 2.07 kohm. A wider M2 (150 um) lowered its saturation
+voltage but its capacitance at A raised the flatness at fast_hot to 1.79 dB,
+and a lower VCAS cost up to 0.2 dB of NF, so neither was kept. That
+crossing now reads NF 4.33 dB and S21 15.3 dB.
+
+Flatness at fast_hot
+--------------------
+At ff, 85 C and 1.08 V with wcs passives A falls to 0.46 V, M2 sits 45 mV below
+saturation and S21 falls toward 1.7 GHz, a flatness of 1.7 dB on the first cut.
+The balanced pair and RF's bypass, raised from 15 to 30 pF, bring it to 1.27 dB.
+The larger bypass also takes 0.15 to 0.27 dB off the noise figure at the top of the
+band at every corner.
+
 Bench faults
 ------------
 The det deck's tone came from ``pwl()`` in a b source, which extrapolates past
