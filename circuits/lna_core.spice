@@ -8,7 +8,7 @@ XCRF1 s VSS cap_cmim w=71u l=71u  ; 7.5 pF, a quarter of the RF bypass that hold
 XCRF2 s VSS cap_cmim w=71u l=71u  ; each device inside the kit's 75 um MIM limit
 XCRF3 s VSS cap_cmim w=71u l=71u  ; 30 pF in all, corner near 1.2 GHz
 XCRF4 s VSS cap_cmim w=71u l=71u  ; quarter
-XRA VDD a VSS rppd w=2u l=30u  ; 3.9 kohm, keeps node A high-impedance
+XRA VDD a VSS rppd w=2u l=7u  ; 0.94 kohm, 0.6 mA more for M1 and a lower loop gain below the band, which holds S21 flat where M2 runs short of headroom
 XM9 a VBP src9 VDD sg13_lv_pmos w=160u l=0.26u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u  ; 40 units, the rest of the input branch current
 XRS9 VDD src9 VSS rppd w=11u l=0.79u  ; 25 ohm, 100 mV of degeneration
 
