@@ -166,15 +166,19 @@ drop is now 0.23 V instead of 0.27 V, the bleed source and its diode are twice
 as wide, and R_LS is 2.07 kohm. A wider M2 (150 um) lowered its saturation
 voltage but its capacitance at A raised the flatness at fast_hot to 1.79 dB,
 and a lower VCAS cost up to 0.2 dB of NF, so neither was kept. That
-crossing now reads NF 4.33 dB and S21 15.3 dB.
+crossing now reads NF 4.39 dB and S21 14.3 dB, still above the 4.2 dB held on
+the schematic elsewhere.
 
 Flatness at fast_hot
 --------------------
 At ff, 85 C and 1.08 V with wcs passives A falls to 0.46 V, M2 sits 45 mV below
 saturation and S21 falls toward 1.7 GHz, a flatness of 1.7 dB on the first cut.
-The balanced pair and RF's bypass, raised from 15 to 30 pF, bring it to 1.27 dB.
-The larger bypass also takes 0.15 to 0.27 dB off the noise figure at the top of the
-band at every corner.
+The balanced pair and RF's bypass, raised from 15 to 30 pF, brought it to 1.27
+dB, and the larger bypass also took 0.15 to 0.27 dB off the noise figure at the
+top of the band. RA then went from 3.9 to 0.94 kohm. It carries 0.6 mA more of
+M1's current and lowers the loop gain below the band, where S21 stood highest,
+so the flatness at fast_hot is now 0.82 dB and S11 at slow_cold went from -9.9
+to -13.5 dB, for 0.2 mW more at typical.
 
 Bench faults
 ------------
