@@ -1,6 +1,6 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp noise loop startup det function
+BENCHES := sp noise loop startup det function compression toggle
 CORNER ?= typical
 
 .PHONY: all benches test unit signoff lock clean

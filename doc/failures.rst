@@ -122,3 +122,16 @@ signoff's header order leaves undefined; it now scales the ramp by a plain
 parameter. The noise deck lost its spectrum because ngspice leaves the
 integrated-noise plot current after ``noise``; it selects the spectrum plot by
 name.
+
+Compression at the top of the detector range
+--------------------------------------------
+The compression bench reads the gain of a 1.2 GHz tone at -27 dBm 0.58 to
+1.58 dB under its gain at -40 dBm at every corner (0.62 dB at typical, 1.58 dB
+at slow_cold), against a limit of 0.5 dB. The output pair is imbalanced,
+because G settles where M6 takes M12's current, 23 to 59 mV below VREF. M3
+carries only 36 to 45 % of the output tail, so at slow_cold its standing
+current (1.46 mA) is below the peak load current at -27 dBm (1.6 mA). The
+output tail M7 also runs 7 to 36 mV below saturation. The intended fix is M12
+tracking the replica tail, so that M3 carries 45 to 55 % of the tail at every
+corner. It is not in the circuits yet, and the row stays on the pending list
+until it is.

@@ -21,6 +21,15 @@ def step_levels(t, v, t_first, hold, count, tail=0.2):
     return np.array(levels)
 
 
+def mean_level(t, v, start, stop):
+    """Mean of v from start to stop on a uniform grid, so uneven steps carry no weight."""
+    t, v = series(t, v)
+    if not start < stop:
+        raise ValueError(f"empty window {start:g} to {stop:g} s")
+    _, values = resample(t, v, start, stop, WINDOW_POINTS)
+    return float(values.mean())
+
+
 def is_monotonic(levels):
     return int(np.all(rises(levels) > 0))
 

@@ -55,6 +55,36 @@ def function_figures(arguments):
     return {"gain_db": tone.transducer_gain_db(amplitude, arguments.pin_dbm)}
 
 
+def gain_db(time, out, window, pin_dbm, frequency=1.2e9):
+    start, stop = window
+    return tone.transducer_gain_db(tone.tone_amplitude(time, out, frequency, start, stop), pin_dbm)
+
+
+def compression_figures(arguments):
+    gains = {}
+    for level in (40, 27):
+        time, vectors = read_wrdata(data_file(f"compression_{level}.dat"), ["out"])
+        gains[level] = gain_db(time, vectors["out"], (time[-1] - arguments.span, time[-1]), -level)
+    return {
+        "gain_40_db": gains[40],
+        "gain_27_db": gains[27],
+        "compression_db": gains[27] - gains[40],
+    }
+
+
+def toggle_figures(arguments):
+    time, vectors = read_wrdata(data_file("toggle.dat"), ["out", "det"])
+    before = gain_db(time, vectors["out"], arguments.before, arguments.pin_dbm)
+    after = gain_db(time, vectors["out"], arguments.after, arguments.pin_dbm)
+    return {
+        "gain_before_db": before,
+        "gain_after_db": after,
+        "gain_shift_db": after - before,
+        "det_high_mv": detector.mean_level(time, vectors["det"], *arguments.det_high) * 1e3,
+        "det_end_mv": detector.mean_level(time, vectors["det"], *arguments.det_end) * 1e3,
+    }
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures from a bench's wrdata file in $SIGNOFF_DIR")
     benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
@@ -76,6 +106,19 @@ def parser():
     bench.add_argument("--start", type=float, required=True, help="start of the fit span (s)")
     bench.add_argument("--stop", type=float, default=None, help="end of the fit span (s), the last sample when left out")
     bench.set_defaults(measure=function_figures)
+
+    bench = benches.add_parser("compression", help="compression_40.dat and compression_27.dat: tone at the load at -40 and -27 dBm")
+    bench.add_argument("--span", type=float, required=True, help="fit span at the end of each run (s)")
+    bench.set_defaults(measure=compression_figures)
+
+    bench = benches.add_parser("toggle", help="toggle.dat: tone at the load and DET around a TEST pulse")
+    window = {"nargs": 2, "type": float, "required": True, "metavar": ("START", "STOP")}
+    bench.add_argument("--before", **window, help="fit span before the pulse (s)")
+    bench.add_argument("--after", **window, help="fit span after the pulse (s)")
+    bench.add_argument("--det-high", **window, help="DET averaged late in the pulse (s)")
+    bench.add_argument("--det-end", **window, help="DET averaged at the end (s)")
+    bench.add_argument("--pin-dbm", type=float, default=-40.0, help="available source power (dBm)")
+    bench.set_defaults(measure=toggle_figures)
     return top
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.detector import is_monotonic, settle_ns, slope_min_mv_db, step_levels
+from measure.detector import is_monotonic, mean_level, settle_ns, slope_min_mv_db, step_levels
 
 T_FIRST = 1e-6
 HOLD = 450e-9
@@ -129,3 +129,32 @@ def test_settle_bad_input():
     value[-1] = math.inf
     with pytest.raises(ValueError):
         settle_ns(time, value, T_FIRST, HOLD, levels)
+
+
+def test_mean_level_uneven_steps():
+    # a ramp sampled densely at its low end, then sparsely
+    time = np.r_[np.linspace(0, 1e-9, 500), np.linspace(1.1e-9, 10e-9, 20)]
+    value = 0.2 + 0.01 * time / 1e-9
+    assert mean_level(time, value, 0, 10e-9) == pytest.approx(0.25, abs=1e-6)
+    assert mean_level(time, value, 4e-9, 8e-9) == pytest.approx(0.26, abs=1e-6)
+
+
+def test_mean_level_only_inside_window():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time < 50e-9, 0.8, 0.0015)
+    assert mean_level(time, value, 90e-9, 100e-9) == pytest.approx(0.0015, abs=1e-9)
+    assert mean_level(time, value, 10e-9, 40e-9) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_mean_level_bad_input():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.full_like(time, 0.1)
+    with pytest.raises(ValueError, match="empty window"):
+        mean_level(time, value, 60e-9, 50e-9)
+    with pytest.raises(ValueError, match="does not cover"):
+        mean_level(time, value, 90e-9, 110e-9)
+    value[950] = math.nan
+    with pytest.raises(ValueError):
+        mean_level(time, value, 90e-9, 100e-9)
+    with pytest.raises(ValueError):
+        mean_level(time[:-1], value[:-1] * 0 + 0.1, 90e-9, 100e-9)

@@ -183,3 +183,81 @@ def test_loop_real_vector_fails(tmp_path, monkeypatch, capsys):
     code, out, err = call(monkeypatch, capsys, tmp_path, "loop")
     assert code != 0
     assert out == ""
+
+
+def uneven_time(stop):
+    steps = np.resize([4e-12, 10e-12, 6e-12], math.ceil(stop / 6.6e-12))
+    return np.r_[0.0, np.cumsum(steps)]
+
+
+def tone_at_gain(time, gain_db, pin_dbm):
+    return 10 ** (gain_db / 20) * emf_amplitude(pin_dbm) / 2 * np.sin(2 * np.pi * 1.2e9 * time)
+
+
+@pytest.mark.parametrize("gain_40, gain_27", [(16.5, 15.9), (15.9, 16.5)])
+def test_compression(tmp_path, monkeypatch, capsys, gain_40, gain_27):
+    for level, gain, stop in ((40, gain_40, 100e-9), (27, gain_27, 250e-9)):
+        # half the gain until 40 ns before the end, which must not count
+        time = uneven_time(stop)
+        out = np.where(time < time[-1] - 41e-9, 0.5, 1.0) * tone_at_gain(time, gain, -level)
+        write(tmp_path / f"compression_{level}.dat", ["time", "out"], [time, out])
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "compression", "--span", "40e-9")
+    assert code == 0, err
+    printed = figures(out)
+    assert list(printed) == ["gain_40_db", "gain_27_db", "compression_db"]
+    assert printed["gain_40_db"] == pytest.approx(gain_40, abs=0.005)
+    assert printed["gain_27_db"] == pytest.approx(gain_27, abs=0.005)
+    assert printed["compression_db"] == pytest.approx(gain_27 - gain_40, abs=0.002)
+
+
+def test_compression_missing_level(tmp_path, monkeypatch, capsys):
+    time = uneven_time(100e-9)
+    write(tmp_path / "compression_40.dat", ["time", "out"], [time, tone_at_gain(time, 16.0, -40)])
+    code, out, err = call(monkeypatch, capsys, tmp_path, "compression", "--span", "40e-9")
+    assert code != 0
+    assert out == ""
+    assert "compression_27.dat" in err
+
+
+TOGGLE_WINDOWS = ["--before", "50e-9", "100e-9", "--after", "480e-9", "560e-9",
+                  "--det-high", "380e-9", "400e-9", "--det-end", "550e-9", "560e-9"]
+
+
+def toggle_file(path, gain_before, gain_after):
+    # gain and DET before, during and after a TEST pulse from 100 to 400 ns
+    time = uneven_time(560e-9)
+    gain = np.select([time < 100e-9, time < 400e-9], [gain_before, gain_before + 3.0], gain_after)
+    out = tone_at_gain(time, gain, -40)
+    det = np.where(time < 100e-9, 0.0015, 0.8 * (1 - np.exp(-(time - 100e-9) / 40e-9)))
+    det = np.where(time < 400e-9, det, 0.0015 + (det[np.searchsorted(time, 400e-9)] - 0.0015) * np.exp(-(time - 400e-9) / 5e-9))
+    write(path, ["time", "out", "det"], [time, out, det])
+
+
+@pytest.mark.parametrize("gain_before, gain_after", [(16.46, 16.41), (16.41, 16.46)])
+def test_toggle(tmp_path, monkeypatch, capsys, gain_before, gain_after):
+    toggle_file(tmp_path / "toggle.dat", gain_before, gain_after)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "toggle", *TOGGLE_WINDOWS)
+    assert code == 0, err
+    printed = figures(out)
+    assert list(printed) == ["gain_before_db", "gain_after_db", "gain_shift_db", "det_high_mv", "det_end_mv"]
+    assert printed["gain_before_db"] == pytest.approx(gain_before, abs=0.005)
+    assert printed["gain_after_db"] == pytest.approx(gain_after, abs=0.005)
+    assert printed["gain_shift_db"] == pytest.approx(gain_after - gain_before, abs=0.002)
+    assert printed["det_high_mv"] == pytest.approx(800 * (1 - math.exp(-7)), rel=2e-3)
+    assert printed["det_end_mv"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_toggle_bad_input(tmp_path, monkeypatch, capsys):
+    toggle_file(tmp_path / "toggle.dat", 16.46, 16.46)
+    short = [value if value != "560e-9" else "600e-9" for value in TOGGLE_WINDOWS]
+    code, out, err = call(monkeypatch, capsys, tmp_path, "toggle", *short)
+    assert code != 0
+    assert out == ""
+
+    time = uneven_time(560e-9)
+    write(tmp_path / "toggle.dat", ["time", "out"], [time, tone_at_gain(time, 16.0, -40)])
+    code, out, err = call(monkeypatch, capsys, tmp_path, "toggle", *TOGGLE_WINDOWS)
+    assert code != 0
+    assert out == ""
+    assert "det" in err
