@@ -1,6 +1,6 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp noise loop startup det function
+BENCHES := sp noise loop startup det function compression toggle
 CROSSING_BENCHES := $(BENCHES) bias_block det_block float_test
 CROSSING_CORNERS := ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ss_high_hot
 CORNER ?= typical

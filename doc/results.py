@@ -6,7 +6,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["typical", "slow", "slow_cold", "fast"]
+CORNERS = ["typical", "slow", "slow_cold", "fast", "fast_hot"]
 
 
 def limit_text(spec):
@@ -24,27 +24,32 @@ def main(values_path):
     specs = OrderedDict((s["name"], s) for s in limits["spec"] + own.get("spec", []))
 
     values = OrderedDict()
+    sources = {}
     samples = []
     with open(values_path) as handle:
         for row in csv.DictReader(handle):
+            sources.setdefault(row["row"], set()).add(row["netlist"])
             if "sample" in row["where"]:
                 samples.append(float(row["value"]))
             else:
                 values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+    if not values:
+        raise ValueError(f"{values_path} holds no value")
 
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for name, spec in specs.items():
         found = values.get(name, {})
         if name == "s21_mismatch" and samples:
-            cells = ["", f"{min(samples):.2f} to {max(samples):.2f} ({len(samples)} samples)", "", ""]
+            cells = ["", f"{min(samples):.2f} to {max(samples):.2f} ({len(samples)} samples)"] + [""] * (len(CORNERS) - 2)
         elif not found:
-            cells = ["not measured", "", "", ""]
+            cells = ["not measured"] + [""] * (len(CORNERS) - 1)
         elif not any(corner in found for corner in CORNERS):
-            cells = ["", "", "", ", ".join(f"{v:.4g} ({k})" for k, v in found.items())]
+            cells = [""] * (len(CORNERS) - 1) + [", ".join(f"{v:.4g} ({k})" for k, v in found.items())]
         else:
             cells = [f"{found[c]:.4g}" if c in found else "" for c in CORNERS]
-        print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells) + " |")
+        netlist = ", ".join(sorted(sources.get(name, set()))) or ""
+        print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {netlist} |")
 
 
 if __name__ == "__main__":
