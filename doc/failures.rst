@@ -180,6 +180,31 @@ M1's current and lowers the loop gain below the band, where S21 stood highest,
 so the flatness at fast_hot is now 0.82 dB and S11 at slow_cold went from -9.9
 to -13.5 dB, for 0.2 mW more at typical.
 
+Compression at the top of the detector range
+--------------------------------------------
+At -27 dBm the output pair must swing about 1.7 mA of peak current into the
+load, and G swings 163 mV to drive it. The pair's own curvature then takes the
+gain at -27 dBm below the gain at -40 dBm by more than the 0.5 dB of the
+compression row at slow, slow_cold and fast_hot. Four attempts were run at the
+corners named, each figure the gain at -27 dBm less the gain at -40 dBm.
+
+1. M12 made to track the replica tail, so that the pair splits evenly: slow_cold
+   from -1.58 to -1.13 dB, typical from -0.62 to -0.46 dB, fast -0.39 dB.
+   This is the circuit as built.
+2. The output tail alone widened from 120 to 160 fingers: -1.18 dB at
+   slow_cold. The larger pair raised S21 by 2.2 dB, so its output current rose
+   with it.
+3. The fold source widened from 32 to 44 units: -1.11 dB at slow_cold. M11 was
+   not cutting off.
+4. RF raised to 5.4 ohm with RD1 as six units, to carry less output current:
+   -0.91 dB at slow_cold, at the cost of 0.45 dB of NF and 1.9 dB of flatness.
+
+The tail at slow_cold is 3.5 mA against 5.7 mA at typical, because the
+constant-gm current falls at -40 C. Only more tail current in both pairs
+lowers the compression, and the power row at typical leaves 1.1 mW, which
+buys about a tenth more. The row stays pending with its best figure, -1.13 dB
+at slow_cold.
+
 Bench faults
 ------------
 The det deck's tone came from ``pwl()`` in a b source, which extrapolates past
