@@ -197,7 +197,8 @@ corners named, each figure the gain at -27 dBm less the gain at -40 dBm.
 3. The fold source widened from 32 to 44 units: -1.11 dB at slow_cold. M11 was
    not cutting off.
 4. RF raised to 5.4 ohm with RD1 as six units, to carry less output current:
-   -0.91 dB at slow_cold, at the cost of 0.45 dB of NF and 1.9 dB of flatness.
+   -0.91 dB at slow_cold, at the cost of about 0.5 dB of NF and 1.9 dB of
+   flatness.
 
 The tail at slow_cold is 3.5 mA against 5.7 mA at typical, because the
 constant-gm current falls at -40 C. Only more tail current in both pairs
