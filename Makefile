@@ -26,10 +26,13 @@ signoff:
 	done
 
 # every bench once at the crossings of the specification's ranges, outside CI
+# a missed row still writes the report, and the target then fails with the run
 crossings:
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings; \
+	status=$$?; \
 	python3 doc/crossings.py build/crossings/spec/values.csv \
-		"signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0" > doc/crossings.rst
+		"signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0" > doc/crossings.rst || exit 1; \
+	exit $$status
 
 # refresh the locked limits from the shared lock, when it is beside the project
 lock:

@@ -60,7 +60,8 @@ def main(path, command):
     body = [["Row", "Limit"] + CORNERS]
     misses = []
     for name, spec in rows.items():
-        if name not in values or spec.get("stretch"):
+        # rows bound to named corners (power at typical, mismatch at slow) do not apply here
+        if name not in values or spec.get("stretch") or "corners" in spec:
             continue
         low, high = spec.get("min"), spec.get("max")
         cells = []
@@ -81,7 +82,13 @@ def main(path, command):
         cells = []
         for corner in CORNERS:
             value = values.get(name, {}).get(corner)
-            cells.append("not run" if value is None else f"{value:.4g}" + ("" if holds(value, low, high) else " (missed)"))
+            if value is None:
+                cells.append("not run")
+                continue
+            mark = "" if holds(value, low, high) else " (missed)"
+            if mark:
+                misses.append(f"{name} margin at {corner}: {value:.4g}")
+            cells.append(f"{value:.4g}{mark}")
         targets.append([name, limit_text(low, high)] + cells)
 
     text = [
