@@ -6,7 +6,10 @@ CROSSING_CORNERS := ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ss_high_hot
 CORNER ?= typical
 JOBS ?= $(shell nproc)
 
-.PHONY: all benches test unit signoff crossings lock clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all benches test unit signoff crossings lock clean layout extract plot
 
 all: benches
 
@@ -37,6 +40,17 @@ crossings:
 # refresh the locked limits from the shared lock, when it is beside the project
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# drawn core, its extraction with each device's fingers merged, and its picture
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
+
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+
+plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build

@@ -71,7 +71,7 @@ XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band
 * output snubber
 * the shared ground wires couple OUT back to IN above 5 GHz, so a series
 * resistor and capacitor load OUT only there to keep mu above 1 up to 10 GHz
-XRSN OUT snub VSS rppd w=4u l=0.4u  ; 44 ohm
+XRSN OUT snub VSS rppd w=4.6u l=0.5u  ; 44 ohm at the kit's shortest drawn bar
 XCSN snub VDDO cap_cmim w=14u l=14u  ; 0.29 pF, corner near 5 GHz
 
 * bias decoupling
@@ -83,17 +83,4 @@ XCBP VBP VDD cap_cmim w=30u l=30u  ; 1.4 pF to VDD
 XCBN VBN VSS cap_cmim w=30u l=30u  ; 1.4 pF
 XCBL bleed VDD cap_cmim w=15u l=15u  ; 0.34 pF
 
-* estimated wire loads
-XWIREA a VSS cparasitic c=15f
-XWIREGSH GSH VSS cparasitic c=10f
-XWIREGPR GPR VSS cparasitic c=15f
-XWIREX x VSS cparasitic c=10f
-XWIRED5 d5 VSS cparasitic c=10f
-XWIREG12 g12 VSS cparasitic c=5f
-XWIRES s VSS cparasitic c=10f
-XWIREIN IN VSS cparasitic c=15f
-XWIREOUT OUT VSS cparasitic c=20f
-XWIREB b VSS cparasitic c=5f
-XWIRED4 d4 VSS cparasitic c=5f
-XWIRESNUB snub VSS cparasitic c=5f
 .ends lna_core

@@ -1,0 +1,503 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.environ["KLAYOUT_PATH"]
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# mos: total width um, length um, fingers
+M1 = (800, 0.13, 160)
+M2 = (100, 0.13, 20)
+M9 = (160, 0.26, 40)
+M13 = (32, 0.26, 8)
+MBD = (16, 0.26, 4)
+MBN = (5, 0.5, 1)
+M3 = (120, 0.13, 60)
+M3C = (240, 0.13, 120)
+M4 = (120, 0.13, 60)
+M4C = (240, 0.13, 120)
+M7 = (600, 0.5, 120)
+M5 = (60, 0.13, 30)
+M6 = (60, 0.13, 30)
+M8 = (300, 0.5, 60)
+M10 = (128, 0.26, 32)
+M11 = (160, 0.13, 80)
+M12 = (60, 0.26, 15)
+M12N = (10, 0.5, 2)
+M12C = (4, 0.13, 2)
+M12D = (4, 0.26, 1)
+
+# rppd: width um, length um
+RF = (100, 1.4)
+RA = (2, 30)
+RS9 = (11, 0.79)
+RLS = (1, 9.3)
+RS10 = (9, 0.81)
+RS12 = (5, 1.03)
+RS12D = (1, 3.6)
+R12F = (0.5, 38)
+RD_UNIT = (1, 3.1)
+RD1_UNITS = 4
+RD2_UNITS = 5
+RO = (2, 4)
+RSN = (4.6, 0.5)
+
+# cap_cmim: width um, length um
+CRF1 = (71, 71)
+CRF2 = (71, 71)
+CLS = (31.6, 31.6)
+C12F = (30, 30)
+CD1 = (12, 12)
+CSN = (14, 14)
+CREF = (60, 60)
+CG1A = (71, 71)
+CG1B = (71, 71)
+CCAS = (30, 30)
+CBP = (30, 30)
+CBN = (30, 30)
+CBL = (15, 15)
+
+PORTS = ["IN", "OUT", "VDD", "VDDO", "VSS", "VBN", "VBP", "VCAS", "VREF", "VG1", "GSH", "GPR"]
+WIDE = {"VDD": 2.0, "VSS": 2.0, "VDDO": 2.0, "OUT": 2.0, "t3": 1.6, "t5": 1.2, "s": 1.6, "a": 1.2, "d1": 1.2, "b": 1.2, "d4": 1.2}
+
+# sheet ohms per square and ohms per cut, from the kit's typical interconnect table
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT_OHMS = {"Via1": 9, "Via2": 9, "Via3": 9, "Via4": 9, "TopVia1": 2.2, "TopVia2": 1.1}
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "NWell": (31, 0),
+          "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+# cut size, space, enclosure below, enclosure above
+# arrays of more than three by three cuts take the wider array spacing
+CUTS = {"Via1": (0.19, 0.29, 0.05, 0.05), "Via2": (0.19, 0.29, 0.05, 0.05),
+        "Via3": (0.19, 0.29, 0.05, 0.05), "Via4": (0.19, 0.29, 0.05, 0.05),
+        "TopVia1": (0.42, 0.42, 0.1, 0.42), "TopVia2": (0.9, 1.06, 0.5, 0.5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+layer = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
+
+
+def grid(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.DBox(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
+
+
+def pcell(name, x, y, rotation=0, **params):
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, grid(x), grid(y))))
+    return cell
+
+
+def cuts(name, x0, y0, x1, y1):
+    size, space, below, above = CUTS[name]
+    edge = max(below, above)
+    x0, y0, x1, y1 = x0 + edge, y0 + edge, x1 - edge, y1 - edge
+    columns = int((x1 - x0 + space) // (size + space))
+    rows = int((y1 - y0 + space) // (size + space))
+    xs = grid((x0 + x1 - columns * (size + space) + space) / 2)
+    ys = grid((y0 + y1 - rows * (size + space) + space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            rect(name, xs + i * (size + space), ys + j * (size + space),
+                 xs + i * (size + space) + size, ys + j * (size + space) + size)
+    return columns * rows
+
+
+def stack(x0, y0, x1, y1, low, high):
+    counts = {}
+    for name in STACK[STACK.index(low):STACK.index(high) + 1]:
+        if name in CUTS:
+            counts[name] = cuts(name, x0, y0, x1, y1)
+        else:
+            rect(name, x0, y0, x1, y1)
+    return counts
+
+
+# device rows
+# Each row has a band of Metal3 tracks below (sources, taps) and above (drains,
+# gates, resistor tops). Metal2 stubs drop from every stripe or terminal to the
+# track of its net, and every track runs east to its net's Metal4 trunk.
+TRACK_SPACE = 0.5
+tracks = []
+trunk_reach = {}
+
+
+def reach(net, y):
+    low, high = trunk_reach.get(net, (y, y))
+    trunk_reach[net] = (min(low, y), max(high, y))
+
+
+class Row:
+    def __init__(self, y, below, above):
+        self.below, self.above = below, above
+        self.y_below = {}
+        y_track = y
+        for net in below:
+            width = WIDE.get(net, 0.6)
+            self.y_below[net] = y_track + width / 2
+            y_track += width + TRACK_SPACE
+        self.y = y_track + 1.2
+        self.x = 2.0
+        self.tap_x = -100.0
+        self.stubs = []
+        self.height = 0
+
+    def up(self, net, x, y):
+        if net:
+            self.stubs.append((net, x, y, True))
+
+    def down(self, net, x, y):
+        if net:
+            self.stubs.append((net, x, y, False))
+
+    def finish(self):
+        y_track = self.y + self.height + 1.0
+        y_above = {}
+        for net in [n for n in self.above if any(n == m and up for m, _, _, up in self.stubs)]:
+            width = WIDE.get(net, 0.6)
+            y_above[net] = y_track + width / 2
+            y_track += width + TRACK_SPACE
+        for net, x, y, upward in self.stubs:
+            y_net = y_above[net] if upward else self.y_below[net]
+            rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if upward:
+                rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y_net + 0.145)
+            else:
+                rect("Metal2", x - 0.1, y + 0.145, x + 0.1, y_net - 0.145)
+            rect("Via2", x - 0.095, y_net - 0.095, x + 0.095, y_net + 0.095)
+        for band, upward in ((self.y_below, False), (y_above, True)):
+            for net, y_net in band.items():
+                xs = [x for n, x, _, up in self.stubs if n == net and up == upward]
+                if xs:
+                    tracks.append((net, min(xs) - 0.3, y_net))
+        return y_track
+
+
+TAP_PITCH = 24.0
+
+
+def mos(row, kind, size, nets, join_source=False, parts=1):
+    width, length, fingers = size
+    if parts > 1:
+        # parallel parts with well ties between them
+        for _ in range(parts):
+            mos(row, kind, (width / parts, length, fingers // parts), nets)
+        return
+    if not join_source and row.x - row.tap_x > TAP_PITCH:
+        tap(row, "ntap1" if kind == "pmos" else "ptap1", "VDD" if kind == "pmos" else "VSS")
+    drains, gate, source = nets
+    if isinstance(drains, str) or drains is None:
+        drains = [drains] * ((fingers + 1) // 2)
+    finger = width / fingers
+    pitch = length + 0.38
+    x, y = row.x, row.y
+    pcell(kind, x, y, w=f"{round(width, 4):g}u", l=f"{length:g}u", ng=fingers)
+    gate_end = x + 0.34 + (fingers - 1) * pitch + length
+    rect("GatPoly", x - 0.3, y + finger + 0.12, gate_end, y + finger + 0.52)
+    for k in range(int((gate_end - 0.07 - 0.16 - (x - 0.23)) // 0.34) + 1):
+        rect("Cont", x - 0.23 + 0.34 * k, y + finger + 0.24, x - 0.07 + 0.34 * k, y + finger + 0.40)
+    rect("Metal1", x - 1.0, y + finger + 0.19, gate_end, y + finger + 0.45)
+    row.up(gate, x - 0.75, y + finger + 0.32)
+    for i in range(fingers + 1):
+        center = x + 0.15 + i * pitch
+        if i % 2:
+            rect("Metal1", center - 0.145, y + finger - 0.345, center + 0.145, y + finger - 0.055)
+            row.up(drains[i // 2], center, y + finger - 0.2)
+        else:
+            rect("Metal1", center - 0.08, y - 0.25, center + 0.08, y)
+            if not join_source:
+                row.down(source, center, y - 0.55)
+    rect("Metal1", x, y - 0.85, x + 0.3 + fingers * pitch, y - 0.25)
+    row.height = max(row.height, finger + 0.45)
+    row.x = x + fingers * pitch + 0.3 + 1.6
+    return x, x + fingers * pitch + 0.3
+
+
+def tap(row, kind, net):
+    x, y = row.x, row.y
+    pcell(kind, x, y, w="1u", l="1u")
+    rect("Metal1", x + 0.355, y - 0.55 - 0.145, x + 0.645, y + 0.5)
+    row.down(net, x + 0.5, y - 0.55)
+    row.height = max(row.height, 1.0)
+    row.tap_x = x
+    row.x = x + 1.0 + 1.6
+
+
+def res(row, size, nets, turned=False):
+    width, length = size
+    upper, lower = nets
+    x, y = row.x, row.y
+    if turned:
+        pcell("rppd", x + length, y, rotation=1, w=f"{width:g}u", l=f"{length:g}u", b=0)
+        row.up(upper, x - 0.28, y + width / 2)
+        row.down(lower, x + length + 0.28, y + width / 2)
+        row.height = max(row.height, width)
+        row.x = x + length + 2.2
+        return
+    cell = pcell("rppd", x, y, w=f"{width:g}u", l=f"{length:g}u", b=0)
+    # the PCell draws no bar shorter than 0.5 um, so the terminals are read back
+    pins = sorted(shape.dbbox().center().y for shape in cell.shapes(layout.layer(8, 2)).each())
+    count = max(1, int((width - 0.33) // 1.0) + 1)
+    for k in range(count):
+        center = x + width / 2 + (k - (count - 1) / 2) * 1.0
+        row.up(upper, center, y + pins[-1])
+        row.down(lower, center, y + pins[0])
+    row.height = max(row.height, pins[-1] + 0.15)
+    row.x = x + width + 1.4
+
+
+def interleave(counts):
+    left = dict(counts)
+    order = []
+    while any(left.values()):
+        for name in counts:
+            if left[name]:
+                order.append(name)
+                left[name] -= 1
+    return order
+
+
+def share(major, minor, counts):
+    # spread the minor units evenly and symmetrically among the major ones
+    total, step = sum(counts), (counts[1] + 1) / (sum(counts) + 1)
+    return [minor if math.floor((i + 1) * step) > math.floor(i * step) else major for i in range(total)]
+
+
+# ground band along the IN edge, RF above it, M1 on RF
+BAND_TOP = 12.0
+x_rf, y_rf = 2.0, 13.5
+pcell("rppd", x_rf, y_rf, w=f"{RF[0]:g}u", l=f"{RF[1]:g}u", b=0)
+ground = (x_rf + 0.02, y_rf - 3.4, x_rf + RF[0] - 0.02, y_rf - 0.13)
+rect("Metal1", *ground)
+ground_cuts = stack(ground[0], ground[1], ground[2], y_rf - 0.5, "Metal2", "TopMetal2")
+ground_cuts.update({"Via1": cuts("Via1", ground[0], ground[1], ground[2], y_rf - 0.5)})
+
+m1_row = Row(y_rf + RF[1] + 0.43 + 3.0 - 0.35, [], ["d1", "IN"])
+m1_row.x = x_rf + (RF[0] - (M1[2] * (M1[1] + 0.38) + 0.3)) / 2
+m1_x0, m1_x1 = mos(m1_row, "nmos", M1, ("d1", "IN", "s"), join_source=True)
+s_plate = (x_rf + 0.02, y_rf + RF[1] + 0.13, x_rf + RF[0] - 0.02, m1_row.y - 0.5)
+rect("Metal1", *s_plate)
+s_cuts = stack(s_plate[0], s_plate[1] + 0.35, s_plate[2], s_plate[3], "Metal1", "TopMetal1")
+y = m1_row.finish() + 1.0
+
+# input branch, bleed and m12 reference
+row = Row(y, ["VSS", "d1", "r12"], ["a", "VCAS", "bleed", "VBN", "p12", "VREF"])
+tap(row, "ptap1", "VSS")
+mos(row, "nmos", M2, ("a", "VCAS", "d1"))
+mos(row, "nmos", MBN, ("bleed", "VBN", "VSS"))
+mos(row, "nmos", M12C, ("p12", "VREF", "r12"))
+tap(row, "ptap1", "VSS")
+y = row.finish() + 1.0
+
+# rd1 and rd2 from one row of unit bars, dummies at the ends, then the small resistors
+row = Row(y, ["VSS", "IN", "VG1", "a", "src9", "src10", "src12", "src12d", "VDDO", "snub"],
+          ["VSS", "x", "GSH", "VDD", "OUT"])
+res(row, RD_UNIT, ("VSS", "VSS"))
+for unit in share("RD2", "RD1", (RD2_UNITS, RD1_UNITS)):
+    res(row, RD_UNIT, ("x", "IN" if unit == "RD1" else "VG1"))
+res(row, RD_UNIT, ("VSS", "VSS"))
+res(row, RLS, ("GSH", "a"))
+res(row, RS9, ("VDD", "src9"))
+res(row, RS10, ("VDD", "src10"))
+res(row, RS12, ("VDD", "src12"))
+res(row, RS12D, ("VDD", "src12d"))
+res(row, RO, ("OUT", "VDDO"))
+res(row, RSN, ("OUT", "snub"))
+y = row.finish() + 1.0
+
+row = Row(y, ["a", "g12"], ["VDD", "p12"])
+res(row, RA, ("VDD", "a"), turned=True)
+res(row, R12F, ("p12", "g12"), turned=True)
+y = row.finish() + 2.0
+
+# pmos sources in one well
+row = Row(y, ["VDD", "src9", "src10", "d5", "src12", "src12d"],
+          ["a", "VBP", "GSH", "bleed", "d5", "s", "VSS", "x", "g12", "p12"])
+well_x0 = row.x - 0.6
+tap(row, "ntap1", "VDD")
+mos(row, "pmos", M9, ("a", "VBP", "src9"))
+mos(row, "pmos", M13, ("GSH", "bleed", "VDD"))
+mos(row, "pmos", MBD, ("bleed", "bleed", "VDD"))
+mos(row, "pmos", M10, ("d5", "VBP", "src10"))
+mos(row, "pmos", M11, ("s", "VSS", "d5"), parts=2)
+mos(row, "pmos", M12, ("x", "g12", "src12"))
+mos(row, "pmos", M12D, ("p12", "p12", "src12d"))
+tap(row, "ntap1", "VDD")
+rect("NWell", well_x0, row.y - 1.0, row.x - 1.0, row.y + max(M9[0] / M9[2], 1.0) + 0.6)
+y = row.finish() + 2.0
+
+# tails: M7, M8 and the M12N reference share one gate, two fingers per drain stripe;
+# each row mirrors about the array's centre and the reference sits in the middle
+units = {"t3": M7[2] // 2, "t5": M8[2] // 2}
+assert units["t3"] % 2 == 0 and units["t5"] % 2 == 0 and M12N[2] == 2
+half_one = share("t3", "t5", (units["t3"] // 4, units["t5"] // 4))
+half_two = share("t3", "t5", (units["t3"] // 2 - units["t3"] // 4, units["t5"] // 2 - units["t5"] // 4))
+tail_rows = [half_one + ["r12"] + half_one[::-1], half_two + half_two[::-1]]
+tail_finger = M7[0] / M7[2]
+assert M8[0] / M8[2] == tail_finger == M12N[0] / M12N[2] and M7[1] == M8[1] == M12N[1]
+for drains in tail_rows:
+    row = Row(y, ["VSS"], ["VSS", "t3", "t5", "r12", "VBN"])
+    tap(row, "ptap1", "VSS")
+    mos(row, "nmos", (2 * tail_finger, M7[1], 2), ("VSS", "VSS", "VSS"))
+    row.x += max(0.0, (len(tail_rows[1]) - len(drains)) * (M7[1] + 0.38))
+    mos(row, "nmos", (2 * len(drains) * tail_finger, M7[1], 2 * len(drains)), (drains, "VBN", "VSS"))
+    mos(row, "nmos", (2 * tail_finger, M7[1], 2), ("VSS", "VSS", "VSS"))
+    tap(row, "ptap1", "VSS")
+    y = row.finish() + 1.0
+
+# output and replica pairs: one common-centroid row of equal units, dummies at both ends
+unit = M5[2] // 2
+assert len({size[0] / size[2] for size in (M3, M4, M5, M6)}) == 1 and len({size[1] for size in (M3, M4, M5, M6)}) == 1
+assert all(size[2] % unit == 0 for size in (M3, M4, M5, M6))
+pair_nets = {"M3": ("b", "GPR", "t3"), "M4": ("d4", "VREF", "t3"), "M5": ("d5", "GPR", "t5"), "M6": ("x", "VREF", "t5")}
+half = interleave({"M3": M3[2] // unit // 2, "M4": M4[2] // unit // 2, "M5": M5[2] // unit // 2, "M6": M6[2] // unit // 2})
+row = Row(y, ["VSS", "t3", "t5"], ["VSS", "b", "d4", "d5", "x", "GPR", "VREF"])
+tap(row, "ptap1", "VSS")
+mos(row, "nmos", (M5[0] / M5[2] * unit, M5[1], unit), ("VSS", "VSS", "VSS"))
+for name in half + half[::-1]:
+    mos(row, "nmos", (M5[0] / M5[2] * unit, M5[1], unit), pair_nets[name])
+mos(row, "nmos", (M5[0] / M5[2] * unit, M5[1], unit), ("VSS", "VSS", "VSS"))
+tap(row, "ptap1", "VSS")
+y = row.finish() + 1.0
+
+# cascodes at the OUT edge
+row = Row(y, ["VSS", "b", "d4"], ["OUT", "VDDO", "VDD"])
+tap(row, "ptap1", "VSS")
+mos(row, "nmos", M3C, ("OUT", "VDD", "b"))
+mos(row, "nmos", M4C, ("VDDO", "VDD", "d4"))
+tap(row, "ptap1", "VSS")
+y_top = row.finish()
+
+# trunks: one vertical Metal4 line a net, east of the devices
+x_trunk = top.dbbox().right + 3.0
+nets = sorted({net for net, _, _ in tracks} | {"VSS", "s"}, key=lambda n: (n not in PORTS, n))
+trunk = {}
+for net in nets:
+    width = WIDE.get(net, 1.0)
+    trunk[net] = (x_trunk + width / 2, width)
+    x_trunk += width + 0.8
+x_channel_end = x_trunk + 2.0
+
+for net, x0, y_net in tracks:
+    xc, width = trunk[net]
+    track = WIDE.get(net, 0.6)
+    rect("Metal3", x0, y_net - track / 2, xc + width / 2, y_net + track / 2)
+    cuts("Via3", xc - width / 2, y_net - track / 2, xc + width / 2, y_net + track / 2)
+    reach(net, y_net)
+
+
+def land(net, y_strap, high="TopMetal2"):
+    xc, width = trunk[net]
+    rect("Metal4", xc - width / 2, y_strap - 1.0, xc + width / 2, y_strap + 1.0)
+    cuts("Via4", xc - width / 2, y_strap - 0.5, xc + width / 2, y_strap + 0.5)
+    rect("Metal5", xc - max(width / 2, 0.5), y_strap - 0.5, xc + max(width / 2, 0.5), y_strap + 0.5)
+    rect("TopVia1", xc - 0.21, y_strap - 0.21, xc + 0.21, y_strap + 0.21)
+    rect("TopMetal1", xc - 1.0, y_strap - 1.0, xc + 1.0, y_strap + 1.0)
+    if high == "TopMetal2":
+        rect("TopVia2", xc - 0.45, y_strap - 0.45, xc + 0.45, y_strap + 0.45)
+    reach(net, y_strap)
+    return xc - 1.2
+
+
+# capacitors east of the trunks
+# The S band on TopMetal1 joins M1's sources, RF and the top plates of CRF1 and
+# CRF2; their bottom plates drop into the ground band. Every other plate reaches
+# its trunk through a TopMetal2 strap at a height of its own in the cap row.
+CAP_GAP = 6.0
+s_band = (s_plate[0], s_plate[1] + 0.35, 0, s_plate[3])
+land("s", (s_band[1] + s_band[3]) / 2, high="TopMetal1")
+land("VSS", BAND_TOP / 2)
+x_cap = x_channel_end + 4.0
+y_cap = BAND_TOP + 0.5
+cap_rows = [
+    [("CRF1", CRF1, "s", "VSS"), ("CRF2", CRF2, "s", "VSS"), ("CG1A", CG1A, "VG1", "VSS")],
+    [("CG1B", CG1B, "VG1", "VSS"), ("CREF", CREF, "VREF", "VSS"), ("CLS", CLS, "GSH", "a"), ("C12F", C12F, "g12", "VDD")],
+    [("CCAS", CCAS, "VCAS", "VSS"), ("CBP", CBP, "VBP", "VDD"), ("CBN", CBN, "VBN", "VSS"),
+     ("CBL", CBL, "bleed", "VDD"), ("CD1", CD1, "x", "IN"), ("CSN", CSN, "snub", "VDDO")],
+]
+SLOT = 5.0
+straps = []
+x_end = x_cap
+for number, caps in enumerate(cap_rows):
+    x = x_cap
+    slot = max(y_cap + 3.0, s_band[3] + 4.0) if number == 0 else y_cap + 3.0
+    y_row_top = y_cap
+    for name, (width, length), upper, lower in caps:
+        # a small cap is raised so that both of its straps cross its own plates
+        y = y_cap if number == 0 else max(y_cap, slot + SLOT + 1.5 - length)
+        pcell("cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
+        if upper != "s":
+            straps.append((upper, slot, x + min(width, 12.0) - 0.5))
+            cuts("TopVia2", x + 0.5, slot - 1.2, x + min(width, 12.0) - 0.5, slot + 1.2)
+            slot += SLOT
+        if number == 0:
+            # bottom plate into the ground band below
+            rect("Metal5", x + 2.0, y - 4.5, x + width - 2.0, y - 0.6)
+            rect("TopMetal1", x + 2.0, y - 4.5, x + width - 2.0, y - 2.2)
+            cuts("TopVia1", x + 2.0, y - 4.5, x + width - 2.0, y - 2.2)
+            cuts("TopVia2", x + 2.0, y - 4.5, x + width - 2.0, y - 2.2)
+        else:
+            rect("Metal5", x - 3.9, slot - 1.2, x - 0.6, slot + 1.2)
+            rect("TopMetal1", x - 3.9, slot - 1.2, x - 1.8, slot + 1.2)
+            cuts("TopVia1", x - 3.9, slot - 1.2, x - 1.8, slot + 1.2)
+            cuts("TopVia2", x - 3.9, slot - 1.2, x - 1.8, slot + 1.2)
+            straps.append((lower, slot, x - 1.8))
+            slot += SLOT
+        x += width + CAP_GAP
+        y_row_top = max(y_row_top, y + length)
+    x_end = max(x_end, x)
+    y_cap = y_row_top + CAP_GAP
+
+for net, y_strap, x1 in straps:
+    rect("TopMetal2", land(net, y_strap), y_strap - 1.2, x1, y_strap + 1.2)
+rect("TopMetal2", 0, 0, x_end, BAND_TOP)
+rect("TopMetal1", s_band[0], s_band[1], x_cap + CRF1[0] + CAP_GAP + 10.0, s_band[3])
+
+for net, (low, high) in trunk_reach.items():
+    xc, width = trunk[net]
+    rect("Metal4", xc - width / 2, low - 1.0, xc + width / 2, max(high + 1.0, y_top) if net in PORTS else high + 1.0)
+
+# port labels on the trunks, VSS on the ground band
+for net in PORTS:
+    if net == "VSS":
+        top.shapes(layout.layer(134, 25)).insert(db.DText("VSS", db.DTrans(db.DVector(x_rf + 10.0, BAND_TOP / 2))))
+    else:
+        xc, _ = trunk[net]
+        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(xc, y_top))))
+
+# series metal of RF
+# S reaches RF through the Metal1 plate under the S band; RF's ground end climbs
+# a full via stack into the TopMetal2 band, whose label sits over the stack.
+width = ground[2] - ground[0]
+squares = {
+    "Metal1 S plate": ((s_plate[3] - 0.25 - s_plate[1]) / 2 / width, SHEET["Metal1"]),
+    "Metal1 ground plate": ((ground[3] - ground[1]) / 2 / width, SHEET["Metal1"]),
+}
+ohms = sum(n * sheet for n, sheet in squares.values())
+for name, count in ground_cuts.items():
+    ohms += CUT_OHMS[name] / count
+print("RF series metal:")
+for name, (n, sheet) in squares.items():
+    print(f"  {name}: {n:.4f} squares, {1000 * n * sheet:.2f} mohm")
+for name, count in ground_cuts.items():
+    print(f"  {name}: {count} cuts, {1000 * CUT_OHMS[name] / count:.2f} mohm")
+print(f"  total {1000 * ohms:.1f} mohm (limit 200)")
+assert ohms < 0.2
+
+box = top.dbbox()
+print(f"lna_core {box.width():.1f} by {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+os.makedirs("build/layout", exist_ok=True)
+layout.write("build/layout/lna_core.gds")
