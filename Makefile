@@ -46,7 +46,7 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
 
 extract: layout
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna_core.toml lna_core -D merged=
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 plot: layout
