@@ -12,8 +12,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 M1 = (800, 0.13, 160)
 M2 = (100, 0.13, 20)
 M9 = (160, 0.26, 40)
-M13 = (32, 0.26, 8)
-MBD = (16, 0.26, 4)
+M13 = (64, 0.26, 16)
+MBD = (32, 0.26, 8)
 MBN = (5, 0.5, 1)
 M3 = (120, 0.13, 60)
 M3C = (240, 0.13, 120)
@@ -25,16 +25,16 @@ M6 = (60, 0.13, 30)
 M8 = (300, 0.5, 60)
 M10 = (128, 0.26, 32)
 M11 = (160, 0.13, 80)
-M12 = (60, 0.26, 15)
+M12 = (90, 0.26, 15)
 M12N = (10, 0.5, 2)
 M12C = (4, 0.13, 2)
-M12D = (4, 0.26, 1)
+M12D = (6, 0.26, 1)
 
 # rppd: width um, length um
 RF = (100, 1.4)
 RA = (2, 30)
 RS9 = (11, 0.79)
-RLS = (1, 9.3)
+RLS = (1, 7.8)
 RS10 = (9, 0.81)
 RS12 = (5, 1.03)
 RS12D = (1, 3.6)
@@ -48,9 +48,11 @@ RSN = (4.6, 0.5)
 # cap_cmim: width um, length um
 CRF1 = (71, 71)
 CRF2 = (71, 71)
+CRF3 = (71, 71)
+CRF4 = (71, 71)
 CLS = (31.6, 31.6)
 C12F = (30, 30)
-CD1 = (12, 12)
+CD1 = (12.8, 12.8)
 CSN = (14, 14)
 CREF = (60, 60)
 CG1A = (71, 71)
@@ -186,7 +188,8 @@ class Row:
         return y_track
 
 
-TAP_PITCH = 24.0
+# latch-up: every diffusion within 20 um of a tie
+TAP_REACH = 20.0
 
 
 def mos(row, kind, size, nets, join_source=False, parts=1):
@@ -196,7 +199,7 @@ def mos(row, kind, size, nets, join_source=False, parts=1):
         for _ in range(parts):
             mos(row, kind, (width / parts, length, fingers // parts), nets)
         return
-    if not join_source and row.x - row.tap_x > TAP_PITCH:
+    if not join_source and row.x - row.tap_x > 3.0 and row.x + fingers * (length + 0.38) - row.tap_x > TAP_REACH:
         tap(row, "ntap1" if kind == "pmos" else "ptap1", "VDD" if kind == "pmos" else "VSS")
     drains, gate, source = nets
     if isinstance(drains, str) or drains is None:
@@ -278,7 +281,9 @@ def share(major, minor, counts):
 
 # ground band along the IN edge, RF above it, M1 on RF
 BAND_TOP = 12.0
-x_rf, y_rf = 2.0, 13.5
+# RF sits at the east end of the device rows, next to its bypass caps
+X_RF = 54.0
+x_rf, y_rf = X_RF, 13.5
 pcell("rppd", x_rf, y_rf, w=f"{RF[0]:g}u", l=f"{RF[1]:g}u", b=0)
 ground = (x_rf + 0.02, y_rf - 3.4, x_rf + RF[0] - 0.02, y_rf - 0.13)
 rect("Metal1", *ground)
@@ -294,12 +299,16 @@ s_cuts = stack(s_plate[0], s_plate[1] + 0.35, s_plate[2], s_plate[3], "Metal1", 
 y = m1_row.finish() + 1.0
 
 # input branch, bleed and m12 reference
+# substrate ties go on along the row, over the whole of M1
 row = Row(y, ["VSS", "d1", "r12"], ["a", "VCAS", "bleed", "VBN", "p12", "VREF"])
+row.x = x_rf
 tap(row, "ptap1", "VSS")
 mos(row, "nmos", M2, ("a", "VCAS", "d1"))
 mos(row, "nmos", MBN, ("bleed", "VBN", "VSS"))
 mos(row, "nmos", M12C, ("p12", "VREF", "r12"))
-tap(row, "ptap1", "VSS")
+while row.x < x_rf + RF[0]:
+    tap(row, "ptap1", "VSS")
+    row.x += 12.0
 y = row.finish() + 1.0
 
 # rd1 and rd2 from one row of unit bars, dummies at the ends, then the small resistors
@@ -382,7 +391,8 @@ tap(row, "ptap1", "VSS")
 y_top = row.finish()
 
 # trunks: one vertical Metal4 line a net, east of the devices
-x_trunk = top.dbbox().right + 3.0
+x_trunk = x_trunk0 = top.dbbox().right + 3.0
+assert x_trunk - 3.0 - (x_rf + RF[0]) < 3.0, f"move RF east, the device rows end at {x_trunk - 3.0:.1f} um"
 nets = sorted({net for net, _, _ in tracks} | {"VSS", "s"}, key=lambda n: (n not in PORTS, n))
 trunk = {}
 for net in nets:
@@ -413,9 +423,9 @@ def land(net, y_strap, high="TopMetal2"):
 
 
 # capacitors east of the trunks
-# The S band on TopMetal1 joins M1's sources, RF and the top plates of CRF1 and
-# CRF2; their bottom plates drop into the ground band. Every other plate reaches
-# its trunk through a TopMetal2 strap at a height of its own in the cap row.
+# S on TopMetal1 joins M1's sources and RF to the top plates of the CRF row over
+# the trunks, whose bottom plates drop into the ground band. Every other plate
+# reaches its trunk through a TopMetal2 strap at a height of its own in its row.
 CAP_GAP = 6.0
 s_band = (s_plate[0], s_plate[1] + 0.35, 0, s_plate[3])
 land("s", (s_band[1] + s_band[3]) / 2, high="TopMetal1")
@@ -423,17 +433,17 @@ land("VSS", BAND_TOP / 2)
 x_cap = x_channel_end + 4.0
 y_cap = BAND_TOP + 0.5
 cap_rows = [
-    [("CRF1", CRF1, "s", "VSS"), ("CRF2", CRF2, "s", "VSS"), ("CG1A", CG1A, "VG1", "VSS")],
-    [("CG1B", CG1B, "VG1", "VSS"), ("CREF", CREF, "VREF", "VSS"), ("CLS", CLS, "GSH", "a"), ("C12F", C12F, "g12", "VDD")],
-    [("CCAS", CCAS, "VCAS", "VSS"), ("CBP", CBP, "VBP", "VDD"), ("CBN", CBN, "VBN", "VSS"),
+    [("CRF1", CRF1, "s", "VSS"), ("CRF2", CRF2, "s", "VSS"), ("CRF3", CRF3, "s", "VSS"), ("CRF4", CRF4, "s", "VSS")],
+    [("CG1A", CG1A, "VG1", "VSS"), ("CG1B", CG1B, "VG1", "VSS"), ("CREF", CREF, "VREF", "VSS"), ("CLS", CLS, "GSH", "a"),
      ("CBL", CBL, "bleed", "VDD"), ("CD1", CD1, "x", "IN"), ("CSN", CSN, "snub", "VDDO")],
+    [("C12F", C12F, "g12", "VDD"), ("CCAS", CCAS, "VCAS", "VSS"), ("CBP", CBP, "VBP", "VDD"), ("CBN", CBN, "VBN", "VSS")],
 ]
 SLOT = 5.0
 straps = []
 x_end = x_cap
 for number, caps in enumerate(cap_rows):
     x = x_cap
-    slot = max(y_cap + 3.0, s_band[3] + 4.0) if number == 0 else y_cap + 3.0
+    slot = y_cap + 3.0
     y_row_top = y_cap
     for name, (width, length), upper, lower in caps:
         # a small cap is raised so that both of its straps cross its own plates
@@ -464,7 +474,10 @@ for number, caps in enumerate(cap_rows):
 for net, y_strap, x1 in straps:
     rect("TopMetal2", land(net, y_strap), y_strap - 1.2, x1, y_strap + 1.2)
 rect("TopMetal2", 0, 0, x_end, BAND_TOP)
-rect("TopMetal1", s_band[0], s_band[1], x_cap + CRF1[0] + CAP_GAP + 10.0, s_band[3])
+rect("TopMetal1", s_band[0], s_band[1], x_cap, s_band[3])
+# kept under the 30 um that TopMetal1 may be wide without slits
+rect("TopMetal1", x_trunk0, s_band[1], x_cap + sum(size[0] + CAP_GAP for _, size, _, _ in cap_rows[0]) - CAP_GAP,
+     s_band[1] + 28.0)
 
 for net, (low, high) in trunk_reach.items():
     xc, width = trunk[net]
@@ -475,8 +488,10 @@ for net in PORTS:
     if net == "VSS":
         top.shapes(layout.layer(134, 25)).insert(db.DText("VSS", db.DTrans(db.DVector(x_rf + 10.0, BAND_TOP / 2))))
     else:
+        # IN at the input edge, the others at the output edge
         xc, _ = trunk[net]
-        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(xc, y_top))))
+        y_label = trunk_reach[net][0] if net == "IN" else y_top
+        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(xc, y_label))))
 
 # series metal of RF
 # S reaches RF through the Metal1 plate under the S band; RF's ground end climbs
