@@ -224,3 +224,18 @@ final level before the step. The det_block idle current read as not measured
 at slow_cold, because lna_det leaks only 39 pA there with TEST low and signoff
 took 3.9e-5 uA for a figure that lacks its unit prefix. The bench lists it in
 ``as_printed``.
+
+Snubber resistor shorter than the kit's bar
+-------------------------------------------
+The snubber resistor RSN was w=4u l=0.4u, but the kit's rppd PCell draws no bar
+shorter than 0.5 um. It drew 0.5 um and LVS refused the layout for the length.
+RSN is now w=4.6u l=0.5u, which reads 43.41 ohm against 43.42 ohm for the old
+bar in a typical ngspice operating point.
+
+Extraction of a core with its own netlist
+-----------------------------------------
+Once the core's entry names a netlist of the project's own (``extracted``),
+``signoff extract`` writes that netlist in place of Magic's, so merging the
+fingers again read its own output. The configuration now holds the path in a
+variable, and ``make extract`` clears it (``-D merged=``) so that Magic's
+netlist is extracted and then merged.
