@@ -22,7 +22,8 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+# every configuration, after the core's layout and its merged extraction
+signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -494,22 +494,26 @@ for net in PORTS:
         top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(xc, y_label))))
 
 # series metal of RF
-# S reaches RF through the Metal1 plate under the S band; RF's ground end climbs
-# a full via stack into the TopMetal2 band, whose label sits over the stack.
-width = ground[2] - ground[0]
-squares = {
-    "Metal1 S plate": ((s_plate[3] - 0.25 - s_plate[1]) / 2 / width, SHEET["Metal1"]),
-    "Metal1 ground plate": ((ground[3] - ground[1]) / 2 / width, SHEET["Metal1"]),
-}
-ohms = sum(n * sheet for n, sheet in squares.values())
-for name, count in ground_cuts.items():
-    ohms += CUT_OHMS[name] / count
+# S reaches RF through the Metal1 plate between M1's source bar and RF's contact
+# row, with the S plate on TopMetal1 in parallel and not counted. RF's ground
+# end spreads into a full via stack, and the TopMetal2 band carries the current
+# from the stack to the core's south edge. Metal2 to TopMetal1 only stack there.
+y_stack = (ground[1] + y_rf - 0.5) / 2
+path = [
+    ("Metal1", "S plate", (m1_row.y - 0.85) - (y_rf + RF[1] + 0.28), m1_x1 - m1_x0),
+    ("Metal1", "ground plate", (y_rf - 0.28) - y_stack, RF[0]),
+    ("TopMetal2", "ground band", y_stack, RF[0]),
+]
+ohms = 0.0
 print("RF series metal:")
-for name, (n, sheet) in squares.items():
-    print(f"  {name}: {n:.4f} squares, {1000 * n * sheet:.2f} mohm")
-for name, count in ground_cuts.items():
-    print(f"  {name}: {count} cuts, {1000 * CUT_OHMS[name] / count:.2f} mohm")
-print(f"  total {1000 * ohms:.1f} mohm (limit 200)")
+for name, piece, run, across in path:
+    ohms += SHEET[name] * run / across
+    print(f"  {name} {piece}: {run / across:.4f} squares, {1000 * SHEET[name] * run / across:.2f} mohm")
+for name in STACK:
+    if name in ground_cuts:
+        ohms += CUT_OHMS[name] / ground_cuts[name]
+        print(f"  {name}: {ground_cuts[name]} cuts in parallel, {1000 * CUT_OHMS[name] / ground_cuts[name]:.2f} mohm")
+print(f"  total {1000 * ohms:.1f} mohm, at most 200 mohm allowed")
 assert ohms < 0.2
 
 box = top.dbbox()

@@ -24,7 +24,7 @@ detector behind the TEST pin serves production test.
 
 | Block | File | Ports |
 |---|---|---|
-| lna_core | circuits/lna_core.spice | IN OUT VDD VDDO VSS VBN VBP VCAS VREF VG1 GSH GPR |
+| lna_core | circuits/lna_core.spice, layout/lna_core.py | IN OUT VDD VDDO VSS VBN VBP VCAS VREF VG1 GSH GPR |
 | lna_bias | circuits/lna_bias.spice | VDD VSS VBN VBP VCAS VREF VG1 |
 | lna_det | circuits/lna_det.spice | RF TEST DET VDD VSS VBN |
 | lna_decap | circuits/lna_decap.spice | VDD VSS |
@@ -40,7 +40,7 @@ benches/package.spice and benches/board.spice.
 ## Results
 
 Every figure below is from one `signoff run signoff/lna.toml` on the schematic
-netlists with estimated wire loads (no layout is drawn yet), at the four locked
+netlists with estimated wire loads (before the core was drawn), at the four locked
 corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss,
 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, -40 C, bcs). The last three rows are
 the project's own, at ff with 85 C and 1.08 V. Mismatch is 40 fixed-seed samples at
@@ -81,12 +81,54 @@ capacitance whole, seen through C_LS), mostly gate and drain overlap. The match
 at the top of the band comes from the lead capacitor across RD1 and the bypass
 across RF instead, which doc/failures.rst describes.
 
+## Layout of the core
+
+![lna_core as drawn](doc/lna_core_layout.png)
+
+layout/lna_core.py draws lna_core with klayout.db and the kit's PCells, with the
+schematic's sizes as constants, and writes build/layout/lna_core.gds. The input
+stage sits along the south (IN) edge, with RF under M1 and the TopMetal2 ground
+band below it. The output pair and its cascodes sit along the north (OUT) edge.
+Each device row has Metal3 tracks above and below it, and every track runs east
+to the Metal4 trunk of its net. The capacitors fill the east side. The four
+CRF units stand on the ground band and join S on TopMetal1, and the others reach
+their trunks through TopMetal2 straps.
+
+M3 to M6 are one row of 15-finger units mirrored about its centre, with M3 and
+M4 taking four units each, M5 and M6 two each, and a dummy at each end. The
+tails M7, M8 and the two M12N fingers share one gate in two rows of two-finger
+drain stripes, each row mirrored about the centre, with M12N in the middle.
+RD1 and RD2 are nine interleaved unit bars between two dummy bars.
+
+| Figure | Value |
+|---|---|
+| Bounding box | 541.5 by 209.9 um (113,645 um2) |
+| Metal in series with RF | 67 mohm, as the script prints it per layer |
+| DRC, kit deck | no errors |
+| LVS | 54 devices and 12 ports match |
+| MOS devices extracted by Magic | 1015, merged to 22 (20 and two dummy groups) |
+| Wiring capacitance kept by the merge | 2669 fF of 2669 fF |
+
+signoff/lna_core.toml signs the core off on its own at typical, slow and fast.
+Its one row, core_balance, runs benches/core_block.spice on the extracted core
+with the schematic bias block and takes the share of the output tail that flows
+into OUT against VDDO, which must lie between 45 and 55%. The configuration
+also plants an open replica unit in the layout script, which LVS must catch.
+The core is signed off on build/extracted/lna_core_merged.spice, which
+layout/merge_fingers.py makes from Magic's netlist by merging the finger devices
+of each MOS that share gate, drain and source, bulk, model and length.
+
 ## Use
 
 Two commands do the whole set-up and check:
 
     make          # runs every bench once at the typical corner
-    make test     # unit tests of measure/, then signoff run on every configuration in signoff/
+    make test     # unit tests, then signoff run on every configuration in signoff/
+
+`make layout` draws the core, `make extract` extracts it and merges its fingers,
+and `make plot` draws doc/lna_core_layout.png. `make test` runs the extraction
+before signoff. The layout script needs KLayout's Python module, which
+/opt/eda/bin/python3 has (PYTHON_EXE in the Makefile).
 
 `signoff` is the project's sign-off tool and must be installed (it is on the
 project's machines as /usr/local/bin/signoff). Its last line is the verdict.
