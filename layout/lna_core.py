@@ -32,7 +32,7 @@ M12D = (6, 0.26, 1)
 
 # rppd: width um, length um
 RF = (100, 1.4)
-RA = (2, 30)
+RA = (2, 7)
 RS9 = (11, 0.79)
 RLS = (1, 7.8)
 RS10 = (9, 0.81)
@@ -109,6 +109,7 @@ def cuts(name, x0, y0, x1, y1):
     x0, y0, x1, y1 = x0 + edge, y0 + edge, x1 - edge, y1 - edge
     columns = int((x1 - x0 + space) // (size + space))
     rows = int((y1 - y0 + space) // (size + space))
+    assert columns > 0 and rows > 0, f"no room for {name} at ({x0:.2f}, {y0:.2f})"
     xs = grid((x0 + x1 - columns * (size + space) + space) / 2)
     ys = grid((y0 + y1 - rows * (size + space) + space) / 2)
     for i in range(columns):

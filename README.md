@@ -107,7 +107,7 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 | DRC, kit deck | no errors |
 | LVS | 54 devices and 12 ports match |
 | MOS devices extracted by Magic | 1015, merged to 22 (20 and two dummy groups) |
-| Wiring capacitance kept by the merge | 2669 fF of 2669 fF |
+| Wiring capacitance kept by the merge | 2799 fF of 2799 fF |
 
 signoff/lna_core.toml signs the core off on its own at typical, slow and fast.
 Its one row, core_balance, runs benches/core_block.spice on the extracted core
