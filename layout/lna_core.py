@@ -209,12 +209,16 @@ def mos(row, kind, size, nets, join_source=False, parts=1):
     pitch = length + 0.38
     x, y = row.x, row.y
     pcell(kind, x, y, w=f"{round(width, 4):g}u", l=f"{length:g}u", ng=fingers)
+
+    # gates joined by a poly bar above the active, contacted along its length
     gate_end = x + 0.34 + (fingers - 1) * pitch + length
     rect("GatPoly", x - 0.3, y + finger + 0.12, gate_end, y + finger + 0.52)
     for k in range(int((gate_end - 0.07 - 0.16 - (x - 0.23)) // 0.34) + 1):
         rect("Cont", x - 0.23 + 0.34 * k, y + finger + 0.24, x - 0.07 + 0.34 * k, y + finger + 0.40)
     rect("Metal1", x - 1.0, y + finger + 0.19, gate_end, y + finger + 0.45)
     row.up(gate, x - 0.75, y + finger + 0.32)
+
+    # drains up from the top of their stripes, sources down to a Metal1 bar
     for i in range(fingers + 1):
         center = x + 0.15 + i * pitch
         if i % 2:
@@ -291,12 +295,13 @@ rect("Metal1", *ground)
 ground_cuts = stack(ground[0], ground[1], ground[2], y_rf - 0.5, "Metal2", "TopMetal2")
 ground_cuts.update({"Via1": cuts("Via1", ground[0], ground[1], ground[2], y_rf - 0.5)})
 
+# M1's source bar lands 3 um above RF's terminal, the S plate fills the gap
 m1_row = Row(y_rf + RF[1] + 0.43 + 3.0 - 0.35, [], ["d1", "IN"])
 m1_row.x = x_rf + (RF[0] - (M1[2] * (M1[1] + 0.38) + 0.3)) / 2
 m1_x0, m1_x1 = mos(m1_row, "nmos", M1, ("d1", "IN", "s"), join_source=True)
 s_plate = (x_rf + 0.02, y_rf + RF[1] + 0.13, x_rf + RF[0] - 0.02, m1_row.y - 0.5)
 rect("Metal1", *s_plate)
-s_cuts = stack(s_plate[0], s_plate[1] + 0.35, s_plate[2], s_plate[3], "Metal1", "TopMetal1")
+stack(s_plate[0], s_plate[1] + 0.35, s_plate[2], s_plate[3], "Metal1", "TopMetal1")
 y = m1_row.finish() + 1.0
 
 # input branch, bleed and m12 reference
