@@ -13,8 +13,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 all: benches
 
-# typical-corner figures of every deck, in one parallel run
-benches:
+# typical-corner figures of every deck on the extracted core, in one parallel run
+benches: extract
 	signoff sim signoff/lna.toml $(BENCHES) --corner $(CORNER) -j $(JOBS)
 
 test: unit signoff
@@ -31,7 +31,7 @@ signoff: extract
 
 # every bench once at the crossings of the specification's ranges, outside CI
 # a missed row still writes the report, and the target then fails with the run
-crossings:
+crossings: extract
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings; \
 	status=$$?; \
 	python3 doc/crossings.py build/crossings/spec/values.csv \

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure import noise, sparams  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
-CORNERS = ["typical", "slow", "slow_cold", "fast"]
+CORNERS = ["typical", "slow", "slow_cold", "fast", "fast_hot"]
 
 
 def main(run=ROOT / "build" / "signoff" / "lna" / "spec", out=ROOT / "doc" / "lna_curves.png"):
