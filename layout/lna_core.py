@@ -132,8 +132,14 @@ def stack(x0, y0, x1, y1, low, high):
 # device rows
 # Each row has a band of Metal3 tracks below (sources, taps) and above (drains,
 # gates, resistor tops). Metal2 stubs drop from every stripe or terminal to the
-# track of its net, and every track runs east to its net's Metal4 trunk.
+# track of its net. Most tracks run east to their net's Metal4 trunk, but the
+# loop nets stay local: their tracks end at a Metal4 riser of their own inside
+# the device rows, which joins the rows where the net has devices.
 TRACK_SPACE = 0.5
+RISERS = {"IN": 50.0, "a": 36.5, "GSH": 42.0, "x": 62.0, "t3": 40.0, "t5": 52.0, "GPR": 13.1}
+RISER_WIDTH = {"t3": 2.0, "t5": 1.2}
+# room kept beside a loop net's tracks, against coupling from its neighbours
+CLEAR = {"IN": 1.5, "a": 1.5, "GSH": 1.5, "x": 1.5, "t5": 1.5, "GPR": 1.0}
 tracks = []
 trunk_reach = {}
 
@@ -143,15 +149,22 @@ def reach(net, y):
     trunk_reach[net] = (min(low, y), max(high, y))
 
 
+def band(nets, y):
+    placed, previous = {}, None
+    for net in nets:
+        if previous:
+            y += max(TRACK_SPACE, CLEAR.get(net, 0.0), CLEAR.get(previous, 0.0))
+        width = WIDE.get(net, 0.6)
+        placed[net] = y + width / 2
+        y += width
+        previous = net
+    return placed, y + TRACK_SPACE if nets else y
+
+
 class Row:
     def __init__(self, y, below, above):
         self.below, self.above = below, above
-        self.y_below = {}
-        y_track = y
-        for net in below:
-            width = WIDE.get(net, 0.6)
-            self.y_below[net] = y_track + width / 2
-            y_track += width + TRACK_SPACE
+        self.y_below, y_track = band(below, y)
         self.y = y_track + 1.2
         self.x = 2.0
         self.tap_x = -100.0
@@ -167,12 +180,8 @@ class Row:
             self.stubs.append((net, x, y, False))
 
     def finish(self):
-        y_track = self.y + self.height + 1.0
-        y_above = {}
-        for net in [n for n in self.above if any(n == m and up for m, _, _, up in self.stubs)]:
-            width = WIDE.get(net, 0.6)
-            y_above[net] = y_track + width / 2
-            y_track += width + TRACK_SPACE
+        y_above, y_track = band([n for n in self.above if any(n == m and up for m, _, _, up in self.stubs)],
+                                self.y + self.height + 1.0)
         for net, x, y, upward in self.stubs:
             y_net = y_above[net] if upward else self.y_below[net]
             rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -181,11 +190,11 @@ class Row:
             else:
                 rect("Metal2", x - 0.1, y + 0.145, x + 0.1, y_net - 0.145)
             rect("Via2", x - 0.095, y_net - 0.095, x + 0.095, y_net + 0.095)
-        for band, upward in ((self.y_below, False), (y_above, True)):
-            for net, y_net in band.items():
+        for band_nets, upward in ((self.y_below, False), (y_above, True)):
+            for net, y_net in band_nets.items():
                 xs = [x for n, x, _, up in self.stubs if n == net and up == upward]
                 if xs:
-                    tracks.append((net, min(xs) - 0.3, y_net))
+                    tracks.append((net, min(xs) - 0.3, max(xs) + 0.3, y_net))
         return y_track
 
 
@@ -318,13 +327,17 @@ while row.x < x_rf + RF[0]:
 y = row.finish() + 1.0
 
 # rd1 and rd2 from one row of unit bars, dummies at the ends, then the small resistors
+# RLS stands between the risers of A and GSH, and CD1 lies over the unit bars
 row = Row(y, ["VSS", "IN", "VG1", "a", "src9", "src10", "src12", "src12d", "VDDO", "snub"],
           ["VSS", "x", "GSH", "VDD", "OUT"])
+row.x = (RISERS["a"] + RISERS["GSH"] - RLS[0]) / 2
+res(row, RLS, ("GSH", "a"))
+rd_x0 = row.x
 res(row, RD_UNIT, ("VSS", "VSS"))
 for unit in share("RD2", "RD1", (RD2_UNITS, RD1_UNITS)):
     res(row, RD_UNIT, ("x", "IN" if unit == "RD1" else "VG1"))
 res(row, RD_UNIT, ("VSS", "VSS"))
-res(row, RLS, ("GSH", "a"))
+rd_x1, rd_y = row.x - 1.4, row.y
 res(row, RS9, ("VDD", "src9"))
 res(row, RS10, ("VDD", "src10"))
 res(row, RS12, ("VDD", "src12"))
@@ -333,12 +346,15 @@ res(row, RO, ("OUT", "VDDO"))
 res(row, RSN, ("OUT", "snub"))
 y = row.finish() + 1.0
 
+# RA's lower end lands on the riser of A
 row = Row(y, ["a", "g12"], ["VDD", "p12"])
+row.x = RISERS["a"] - RA[1] - 0.7
 res(row, RA, ("VDD", "a"), turned=True)
 res(row, R12F, ("p12", "g12"), turned=True)
 y = row.finish() + 2.0
 
 # pmos sources in one well
+# M9 and M13 stand by the risers of A and GSH, M12 by the riser of X
 row = Row(y, ["VDD", "src9", "src10", "d5", "src12", "src12d"],
           ["a", "VBP", "GSH", "bleed", "d5", "s", "VSS", "x", "g12", "p12"])
 well_x0 = row.x - 0.6
@@ -346,10 +362,10 @@ tap(row, "ntap1", "VDD")
 mos(row, "pmos", M9, ("a", "VBP", "src9"))
 mos(row, "pmos", M13, ("GSH", "bleed", "VDD"))
 mos(row, "pmos", MBD, ("bleed", "bleed", "VDD"))
-mos(row, "pmos", M10, ("d5", "VBP", "src10"))
-mos(row, "pmos", M11, ("s", "VSS", "d5"), parts=2)
 mos(row, "pmos", M12, ("x", "g12", "src12"))
 mos(row, "pmos", M12D, ("p12", "p12", "src12d"))
+mos(row, "pmos", M10, ("d5", "VBP", "src10"))
+mos(row, "pmos", M11, ("s", "VSS", "d5"), parts=2)
 tap(row, "ntap1", "VDD")
 rect("NWell", well_x0, row.y - 1.0, row.x - 1.0, row.y + max(M9[0] / M9[2], 1.0) + 0.6)
 y = row.finish() + 2.0
@@ -396,10 +412,39 @@ mos(row, "nmos", M4C, ("VDDO", "VDD", "d4"))
 tap(row, "ptap1", "VSS")
 y_top = row.finish()
 
+# loop capacitors among the devices
+# CLS fills the free corner west of M1 and M2, CD1 lies over the RD unit bars.
+# The bottom plate reaches its net's riser on Metal5, the top plate on TopMetal2.
+riser_points = {net: [] for net in RISERS}
+
+
+def plate(size, x, y, upper, lower, y_upper, y_lower):
+    width, length = size
+    pcell("cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
+    xr = RISERS[lower]
+    if x <= xr <= x + width:
+        rect("Metal5", xr - 0.6, y_lower - 1.0, xr + 0.6, y - 0.3)
+    else:
+        rect("Metal5", x + width, y_lower - 1.0, xr + 0.6, y_lower + 1.0)
+    cuts("Via4", xr - 0.4, y_lower - 1.0, xr + 0.4, y_lower + 1.0)
+    riser_points[lower].append(y_lower)
+    xr = RISERS[upper]
+    assert xr > x + width + 2.0, f"the top plate of the cap at {x:.1f} reaches east only"
+    cuts("TopVia2", x + width - 8.0, y_upper - 1.2, x + width - 0.5, y_upper + 1.2)
+    rect("TopMetal2", x + width - 8.0, y_upper - 1.2, xr + 1.2, y_upper + 1.2)
+    stack(xr - 1.2, y_upper - 1.2, xr + 1.2, y_upper + 1.2, "Metal4", "TopMetal2")
+    riser_points[upper].append(y_upper)
+
+
+plate(CLS, 2.0, BAND_TOP + 2.0, "GSH", "a", BAND_TOP + 2.0 + CLS[1] - 4.0, BAND_TOP + 6.0)
+x_cd1 = (rd_x0 + rd_x1) / 2 - CD1[0] / 2 - 2.0
+plate(CD1, x_cd1, rd_y - 4.0, "x", "IN", rd_y - 4.0 + CD1[1] / 2, rd_y - 6.6)
+
 # trunks: one vertical Metal4 line a net, east of the devices
 x_trunk = x_trunk0 = top.dbbox().right + 3.0
 assert x_trunk - 3.0 - (x_rf + RF[0]) < 3.0, f"move RF east, the device rows end at {x_trunk - 3.0:.1f} um"
-nets = sorted({net for net, _, _ in tracks} | {"VSS", "s"}, key=lambda n: (n not in PORTS, n))
+nets = sorted(({net for net, _, _, _ in tracks} | set(PORTS) | {"s"}) - set(RISERS),
+              key=lambda n: (n not in PORTS, n))
 trunk = {}
 for net in nets:
     width = WIDE.get(net, 1.0)
@@ -407,12 +452,22 @@ for net in nets:
     x_trunk += width + 0.8
 x_channel_end = x_trunk + 2.0
 
-for net, x0, y_net in tracks:
-    xc, width = trunk[net]
+for net, x0, x1, y_net in tracks:
     track = WIDE.get(net, 0.6)
+    if net in RISERS:
+        xr, width = RISERS[net], RISER_WIDTH.get(net, 0.8)
+        rect("Metal3", min(x0, xr - width / 2), y_net - track / 2, max(x1, xr + width / 2), y_net + track / 2)
+        cuts("Via3", xr - width / 2, y_net - track / 2, xr + width / 2, y_net + track / 2)
+        riser_points[net].append(y_net)
+        continue
+    xc, width = trunk[net]
     rect("Metal3", x0, y_net - track / 2, xc + width / 2, y_net + track / 2)
     cuts("Via3", xc - width / 2, y_net - track / 2, xc + width / 2, y_net + track / 2)
     reach(net, y_net)
+
+for net, points in riser_points.items():
+    xr, width = RISERS[net], RISER_WIDTH.get(net, 0.8)
+    rect("Metal4", xr - width / 2, min(points) - 1.0, xr + width / 2, max(points) + 1.0)
 
 
 def land(net, y_strap, high="TopMetal2"):
@@ -440,8 +495,8 @@ x_cap = x_channel_end + 4.0
 y_cap = BAND_TOP + 0.5
 cap_rows = [
     [("CRF1", CRF1, "s", "VSS"), ("CRF2", CRF2, "s", "VSS"), ("CRF3", CRF3, "s", "VSS"), ("CRF4", CRF4, "s", "VSS")],
-    [("CG1A", CG1A, "VG1", "VSS"), ("CG1B", CG1B, "VG1", "VSS"), ("CREF", CREF, "VREF", "VSS"), ("CLS", CLS, "GSH", "a"),
-     ("CBL", CBL, "bleed", "VDD"), ("CD1", CD1, "x", "IN"), ("CSN", CSN, "snub", "VDDO")],
+    [("CG1A", CG1A, "VG1", "VSS"), ("CG1B", CG1B, "VG1", "VSS"), ("CREF", CREF, "VREF", "VSS"),
+     ("CBL", CBL, "bleed", "VDD"), ("CSN", CSN, "snub", "VDDO")],
     [("C12F", C12F, "g12", "VDD"), ("CCAS", CCAS, "VCAS", "VSS"), ("CBP", CBP, "VBP", "VDD"), ("CBN", CBN, "VBN", "VSS")],
 ]
 SLOT = 5.0
@@ -489,15 +544,18 @@ for net, (low, high) in trunk_reach.items():
     xc, width = trunk[net]
     rect("Metal4", xc - width / 2, low - 1.0, xc + width / 2, max(high + 1.0, y_top) if net in PORTS else high + 1.0)
 
-# port labels on the trunks, VSS on the ground band
+# port labels on the trunks and risers, VSS on the ground band
+# IN at the input edge, the others at the output edge or the riser's end
 for net in PORTS:
     if net == "VSS":
         top.shapes(layout.layer(134, 25)).insert(db.DText("VSS", db.DTrans(db.DVector(x_rf + 10.0, BAND_TOP / 2))))
+    elif net in RISERS:
+        points = riser_points[net]
+        y_label = min(points) if net == "IN" else max(points)
+        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(RISERS[net], y_label))))
     else:
-        # IN at the input edge, the others at the output edge
         xc, _ = trunk[net]
-        y_label = trunk_reach[net][0] if net == "IN" else y_top
-        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(xc, y_label))))
+        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(xc, y_top))))
 
 # series metal of RF
 # S reaches RF through the Metal1 plate between M1's source bar and RF's contact
