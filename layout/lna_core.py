@@ -63,7 +63,7 @@ CBN = (30, 30)
 CBL = (15, 15)
 
 PORTS = ["IN", "OUT", "VDD", "VDDO", "VSS", "VBN", "VBP", "VCAS", "VREF", "VG1", "GSH", "GPR"]
-WIDE = {"VDD": 2.0, "VSS": 2.0, "VDDO": 2.0, "OUT": 2.0, "t3": 1.6, "t5": 1.2, "s": 1.6, "a": 1.2, "d1": 1.2, "b": 1.2, "d4": 1.2}
+WIDE = {"VDD": 2.0, "VSS": 2.0, "VDDO": 2.0, "OUT": 2.0, "t3": 1.6, "t5": 0.8, "s": 1.6, "a": 1.2, "d1": 1.2, "b": 1.2, "d4": 1.2}
 
 # sheet ohms per square and ohms per cut, from the kit's typical interconnect table
 SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
@@ -149,11 +149,13 @@ def reach(net, y):
     trunk_reach[net] = (min(low, y), max(high, y))
 
 
-def band(nets, y):
+def band(nets, y, lead=0.0):
     placed, previous = {}, None
     for net in nets:
         if previous:
             y += max(TRACK_SPACE, CLEAR.get(net, 0.0), CLEAR.get(previous, 0.0))
+        elif lead:
+            y += max(lead, CLEAR.get(net, 0.0))
         width = WIDE.get(net, 0.6)
         placed[net] = y + width / 2
         y += width
@@ -181,7 +183,7 @@ class Row:
 
     def finish(self):
         y_above, y_track = band([n for n in self.above if any(n == m and up for m, _, _, up in self.stubs)],
-                                self.y + self.height + 1.0)
+                                self.y + self.height, lead=1.0)
         for net, x, y, upward in self.stubs:
             y_net = y_above[net] if upward else self.y_below[net]
             rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -380,7 +382,7 @@ tail_rows = [half_one + ["r12"] + half_one[::-1], half_two + half_two[::-1]]
 tail_finger = M7[0] / M7[2]
 assert M8[0] / M8[2] == tail_finger == M12N[0] / M12N[2] and M7[1] == M8[1] == M12N[1]
 for drains in tail_rows:
-    row = Row(y, ["VSS"], ["VSS", "t3", "t5", "r12", "VBN"])
+    row = Row(y, ["VSS"], ["t5", "t3", "VSS", "r12", "VBN"])
     tap(row, "ptap1", "VSS")
     mos(row, "nmos", (2 * tail_finger, M7[1], 2), ("VSS", "VSS", "VSS"))
     row.x += max(0.0, (len(tail_rows[1]) - len(drains)) * (M7[1] + 0.38))
@@ -395,7 +397,7 @@ assert len({size[0] / size[2] for size in (M3, M4, M5, M6)}) == 1 and len({size[
 assert all(size[2] % unit == 0 for size in (M3, M4, M5, M6))
 pair_nets = {"M3": ("b", "GPR", "t3"), "M4": ("d4", "VREF", "t3"), "M5": ("d5", "GPR", "t5"), "M6": ("x", "VREF", "t5")}
 half = interleave({"M3": M3[2] // unit // 2, "M4": M4[2] // unit // 2, "M5": M5[2] // unit // 2, "M6": M6[2] // unit // 2})
-row = Row(y, ["VSS", "t3", "t5"], ["VSS", "b", "d4", "d5", "x", "GPR", "VREF"])
+row = Row(y, ["t5", "t3", "VSS"], ["VSS", "b", "d4", "d5", "x", "GPR", "VREF"])
 tap(row, "ptap1", "VSS")
 mos(row, "nmos", (M5[0] / M5[2] * unit, M5[1], unit), ("VSS", "VSS", "VSS"))
 for name in half + half[::-1]:
