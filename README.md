@@ -89,10 +89,17 @@ layout/lna_core.py draws lna_core with klayout.db and the kit's PCells, with the
 schematic's sizes as constants, and writes build/layout/lna_core.gds. The input
 stage sits along the south (IN) edge, with RF under M1 and the TopMetal2 ground
 band below it. The output pair and its cascodes sit along the north (OUT) edge.
-Each device row has Metal3 tracks above and below it, and every track runs east
-to the Metal4 trunk of its net. The capacitors fill the east side. The four
+Each device row has Metal3 tracks above and below it, and most tracks run east
+to the Metal4 trunk of their net. The capacitors fill the east side. The four
 CRF units stand on the ground band and join S on TopMetal1, and the others reach
 their trunks through TopMetal2 straps.
+
+The loop nets (IN, A, GSH, X, T3, T5 and GPR) never enter the trunk channel.
+Their tracks end at a short Metal4 riser of their own inside the device rows,
+and their tracks keep extra space from the neighbouring ones. Their devices are
+placed by the risers. RLS stands between the risers of A and GSH, with M9 and
+M13 above it and CLS in the free corner west of M1. CD1 lies over the RD unit
+bars, between the risers of IN and X, and M12 stands on the riser of X.
 
 M3 to M6 are one row of 15-finger units mirrored about its centre, with M3 and
 M4 taking four units each, M5 and M6 two each, and a dummy at each end. The
@@ -102,12 +109,30 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 541.5 by 209.9 um (113,645 um2) |
+| Bounding box | 518.5 by 231.2 um (119,863 um2) |
 | Metal in series with RF | 67 mohm, as the script prints it per layer |
 | DRC, kit deck | no errors |
 | LVS | 54 devices and 12 ports match |
 | MOS devices extracted by Magic | 1015, merged to 22 (20 and two dummy groups) |
-| Wiring capacitance kept by the merge | 2799 fF of 2799 fF |
+| Wiring capacitance kept by the merge | 2318 fF of 2318 fF |
+
+The wiring capacitance of a net below is the sum of the extracted capacitors
+on it. Several of the larger remaining pairs join the terminals of one device
+(a to src9 and d1, IN to d1 and s, x to src12, t5 to x and d5).
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| IN | 67 |
+| a | 62 |
+| x | 65 |
+| GSH | 29 |
+| GPR | 40 |
+| t5 | 89 |
+| s | 338 |
+| t3 | 171 |
+| d1 | 152 |
+| d5 | 139 |
+| OUT | 103 |
 
 signoff/lna_core.toml signs the core off on its own at typical, slow and fast.
 Its one row, core_balance, runs benches/core_block.spice on the extracted core
