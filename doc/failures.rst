@@ -239,3 +239,12 @@ Once the core's entry names a netlist of the project's own (``extracted``),
 fingers again read its own output. The configuration now holds the path in a
 variable, and ``make extract`` clears it (``-D merged=``) so that Magic's
 netlist is extracted and then merged.
+
+Input match lost to wiring capacitance
+--------------------------------------
+The first drawn core ran every row's tracks east to a shared Metal4 trunk
+channel and strapped CLS and CD1 from the capacitor field, so the loop nets
+carried 130 to 200 fF of wiring each (a 202 fF, x 174 fF, IN 181 fF). With a loop
+gain of only 0.6 to 0.8 at the top of the band, S11 on the extracted core read
+-6.5 dB at slow_cold. The loop nets now end at short risers inside the device
+rows, CLS and CD1 lie among their devices, and S11 reads -12.3 dB there.
