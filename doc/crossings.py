@@ -50,6 +50,21 @@ def table(rows):
     return lines
 
 
+def cells(found, low, high, label, misses):
+    """One cell a corner, marking and listing each figure outside its bounds."""
+    row = []
+    for corner in CORNERS:
+        value = found.get(corner)
+        if value is None:
+            row.append("not run")
+            continue
+        mark = "" if holds(value, low, high) else " (missed)"
+        if mark:
+            misses.append(f"{label} at {corner}: {value:.4g}")
+        row.append(f"{value:.4g}{mark}")
+    return row
+
+
 def main(path, command):
     values = read_values(path)
     rows = specs()
@@ -64,32 +79,12 @@ def main(path, command):
         if name not in values or spec.get("stretch") or "corners" in spec:
             continue
         low, high = spec.get("min"), spec.get("max")
-        cells = []
-        for corner in CORNERS:
-            value = values[name].get(corner)
-            if value is None:
-                cells.append("not run")
-                continue
-            mark = "" if holds(value, low, high) else " (missed)"
-            if mark:
-                misses.append(f"{name} at {corner}: {value:.4g}")
-            cells.append(f"{value:.4g}{mark}")
-        body.append([name, limit_text(low, high)] + cells)
+        body.append([name, limit_text(low, high)] + cells(values[name], low, high, name, misses))
 
     targets = [["Row", "Target"] + CORNERS]
     for name, (kind, bound) in TARGETS.items():
         low, high = (None, bound) if kind == "max" else (bound, None)
-        cells = []
-        for corner in CORNERS:
-            value = values.get(name, {}).get(corner)
-            if value is None:
-                cells.append("not run")
-                continue
-            mark = "" if holds(value, low, high) else " (missed)"
-            if mark:
-                misses.append(f"{name} margin at {corner}: {value:.4g}")
-            cells.append(f"{value:.4g}{mark}")
-        targets.append([name, limit_text(low, high)] + cells)
+        targets.append([name, limit_text(low, high)] + cells(values.get(name, {}), low, high, f"{name} margin", misses))
 
     text = [
         "Crossings",
