@@ -72,7 +72,13 @@ XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band
 * the shared ground wires couple OUT back to IN above 5 GHz, so a series
 * resistor and capacitor load OUT only there to keep mu above 1 up to 10 GHz
 XRSN OUT snub VSS rppd w=4.6u l=0.5u  ; 44 ohm at the kit's shortest drawn bar
-XCSN snub VDDO cap_cmim w=14u l=14u  ; 0.29 pF, corner near 5 GHz
+XCSN snub VDDO cap_cmim w=22u l=22u  ; 0.73 pF, damps the output near 6 GHz on the drawn core
+
+* input snubber
+* the input pad, its wire and M1's gate ring near 8 GHz, where the shared ground
+* wires couple OUT back to IN, so a series capacitor and resistor damp IN there
+XCISN IN isn cap_cmim w=8u l=8u  ; 0.1 pF, 800 ohm at 2 GHz, so it costs little NF in band
+XRISN isn VSS VSS rppd w=2u l=0.9u  ; 150 ohm
 
 * bias decoupling
 XCREF VREF VSS cap_cmim w=60u l=60u  ; 5.4 pF, VREF is AC ground for M4 and M6
