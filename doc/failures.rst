@@ -206,6 +206,20 @@ lowers the compression, and the power row at typical leaves 1.1 mW, which
 buys about a tenth more. The row stays pending with its best figure, -1.13 dB
 at slow_cold.
 
+Stability factor on the drawn core
+----------------------------------
+Once the loop nets were routed locally, mu on the extracted core read 0.39 at
+6.3 GHz at fast and 0.85 at 6.0 GHz at typical, and 1.03 near 8 GHz at
+slow_cold. The input pad, its wire and M1's gate ring near there, with S11
+close to 0 dB, and the shared ground wires couple OUT back to IN. The output
+snubber's capacitor went from 0.29 to 0.73 pF, which damps the 6 GHz dip, and
+a 0.1 pF and 150 ohm series snubber from IN to VSS damps the 8 GHz one. A run
+with these added as kit devices to that extraction read mu of 1.04 to 1.19 at
+the five corners, NF 4.02 dB at slow against 4.01 dB without them, and a
+flatness of 1.39 dB at fast_hot against 1.12 dB. A 0.2 pF input capacitor
+damped more but cost 0.1 dB of NF, and a larger output capacitor alone left mu
+at 1.00 near 8 GHz at slow_cold.
+
 Bench faults
 ------------
 The det deck's tone came from ``pwl()`` in a b source, which extrapolates past
