@@ -20,6 +20,21 @@ detector behind the TEST pin serves production test.
  lna_bias: constant-gm core, start-up, VBN VBP VCAS VREF VG1      lna_det: TEST buffer, square-law detector on OUT, DET follower
 ```
 
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| IN | input | RF; DC of about 0.45 to 0.6 V set on chip, so the source couples through a DC block (100 pF on the bench) | amplifier input, matched to 50 ohm from 0.4 to 1.7 GHz |
+| OUT | output | RF current; DC from the board supply through a bias tee, coupled to the load through a DC block | amplifier output into 50 ohm |
+| TEST | input | CMOS, VSS or VDD, with a 100 kohm pull-down on chip | high enables the power detector for production test; low or open is normal operation |
+| DET | output | DC, 0.7 to 1.1 V with TEST high, pulled to VSS with TEST low; drives 1 Mohm and 10 pF | detector output, rising with the power at OUT |
+| VDD | supply | 1.08 to 1.32 V | core, bias and detector supply, two bond wires |
+| VDDO | supply | the same level as VDD | return of the output pair's M4 side, kept apart from VDD |
+| VSS | ground | 0 V | ground, four bond wires |
+
+The IP has no clocked logic. TEST is a static pin buffered by two transistor
+inverters inside lna_det.
+
 ## Blocks
 
 | Block | File | Ports |
@@ -150,13 +165,16 @@ Two commands do the whole set-up and check:
     make          # runs every bench once at the typical corner
     make test     # unit tests, then signoff run on every configuration in signoff/
 
-`make layout` draws the core, `make extract` extracts it and merges its fingers,
-and `make plot` draws doc/lna_core_layout.png. `make test` runs the extraction
-before signoff. The layout script needs KLayout's Python module, which
-/opt/eda/bin/python3 has (PYTHON_EXE in the Makefile).
+`make` draws and extracts the core first and then runs every bench at the
+typical corner in one parallel `signoff sim` call (`make CORNER=slow` for
+another corner). `make layout` draws the core, `make extract` extracts it and
+merges its fingers, and `make plot` draws doc/lna_core_layout.png. The layout
+script needs KLayout's Python module in the interpreter that PYTHON_EXE names.
+`make crossings` runs every bench once at the crossings of the specification's
+ranges and writes doc/crossings.rst, outside CI.
 
-`signoff` is the project's sign-off tool and must be installed (it is on the
-project's machines as /usr/local/bin/signoff). Its last line is the verdict.
+`signoff` is the project's sign-off tool and must be installed on the PATH.
+Its last line is the verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the list in signoff/pending, which .ci/run prints. signoff/lna.limits.toml is
 an exact copy of the locked limits; `make lock` refreshes it where the shared
@@ -170,3 +188,4 @@ ngspice, signoff and the IHP SG13G2 PDK are present, and runs `make test`.
 
 - doc/design_review.rst: the review findings, their fixes and what covers them.
 - doc/failures.rst: each design failure met so far, its cause and fix.
+- doc/crossings.rst: every bench at the crossings of the specification's ranges, written by `make crossings`.
