@@ -44,6 +44,7 @@ RD1_UNITS = 4
 RD2_UNITS = 5
 RO = (2, 4)
 RSN = (4.6, 0.5)
+RISN = (2, 0.9)
 
 # cap_cmim: width um, length um
 CRF1 = (71, 71)
@@ -53,7 +54,8 @@ CRF4 = (71, 71)
 CLS = (31.6, 31.6)
 C12F = (30, 30)
 CD1 = (12.8, 12.8)
-CSN = (14, 14)
+CSN = (22, 22)
+CISN = (8, 8)
 CREF = (60, 60)
 CG1A = (71, 71)
 CG1B = (71, 71)
@@ -423,13 +425,14 @@ riser_points = {net: [] for net in RISERS}
 def plate(size, x, y, upper, lower, y_upper, y_lower):
     width, length = size
     pcell("cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
-    xr = RISERS[lower]
-    if x <= xr <= x + width:
-        rect("Metal5", xr - 0.6, y_lower - 1.0, xr + 0.6, y - 0.3)
-    else:
-        rect("Metal5", x + width, y_lower - 1.0, xr + 0.6, y_lower + 1.0)
-    cuts("Via4", xr - 0.4, y_lower - 1.0, xr + 0.4, y_lower + 1.0)
-    riser_points[lower].append(y_lower)
+    if lower:
+        xr = RISERS[lower]
+        if x <= xr <= x + width:
+            rect("Metal5", xr - 0.6, y_lower - 1.0, xr + 0.6, y - 0.3)
+        else:
+            rect("Metal5", x + width, y_lower - 1.0, xr + 0.6, y_lower + 1.0)
+        cuts("Via4", xr - 0.4, y_lower - 1.0, xr + 0.4, y_lower + 1.0)
+        riser_points[lower].append(y_lower)
     xr = RISERS[upper]
     assert xr > x + width + 2.0, f"the top plate of the cap at {x:.1f} reaches east only"
     cuts("TopVia2", x + width - 8.0, y_upper - 1.2, x + width - 0.5, y_upper + 1.2)
@@ -441,6 +444,19 @@ def plate(size, x, y, upper, lower, y_upper, y_lower):
 plate(CLS, 2.0, BAND_TOP + 2.0, "GSH", "a", BAND_TOP + 2.0 + CLS[1] - 4.0, BAND_TOP + 6.0)
 x_cd1 = (rd_x0 + rd_x1) / 2 - CD1[0] / 2 - 2.0
 plate(CD1, x_cd1, rd_y - 4.0, "x", "IN", rd_y - 4.0 + CD1[1] / 2, rd_y - 6.6)
+
+# input snubber west of the riser of IN, RISN standing on the ground band
+# RISN's VSS end stacks up into the band, its other end up into CISN's bottom plate
+x_cisn = RISERS["IN"] - CISN[0] - 3.0
+x_risn, y_risn = x_cisn + (CISN[0] - RISN[0]) / 2, BAND_TOP + 1.6
+cell = pcell("rppd", x_risn, y_risn, w=f"{RISN[0]:g}u", l=f"{RISN[1]:g}u", b=0)
+pins = sorted(shape.dbbox().center().y + y_risn for shape in cell.shapes(layout.layer(8, 2)).each())
+stack(x_risn - 0.2, BAND_TOP - 2.0, x_risn + RISN[0] + 0.2, BAND_TOP + 0.6, "Metal1", "TopMetal2")
+rect("Metal1", x_risn + 0.02, BAND_TOP + 0.6, x_risn + RISN[0] - 0.02, pins[0] + 0.15)
+y_isn = pins[-1] + 1.2
+stack(x_risn + 0.02, pins[-1] - 0.15, x_risn + RISN[0] - 0.02, y_isn, "Metal1", "Metal5")
+y_cisn = y_isn + 0.4
+plate(CISN, x_cisn, y_cisn, "IN", None, y_cisn + CISN[1] / 2, None)
 
 # trunks: one vertical Metal4 line a net, east of the devices
 x_trunk = x_trunk0 = top.dbbox().right + 3.0
