@@ -445,8 +445,8 @@ plate(CLS, 2.0, BAND_TOP + 2.0, "GSH", "a", BAND_TOP + 2.0 + CLS[1] - 4.0, BAND_
 x_cd1 = (rd_x0 + rd_x1) / 2 - CD1[0] / 2 - 2.0
 plate(CD1, x_cd1, rd_y - 4.0, "x", "IN", rd_y - 4.0 + CD1[1] / 2, rd_y - 6.6)
 
-# input snubber west of the riser of IN, RISN standing on the ground band
-# RISN's VSS end stacks up into the band, its other end up into CISN's bottom plate
+# input snubber west of the riser of IN
+# RISN's VSS end stacks up into the ground band, its other end into CISN's bottom plate.
 x_cisn = RISERS["IN"] - CISN[0] - 3.0
 x_risn, y_risn = x_cisn + (CISN[0] - RISN[0]) / 2, BAND_TOP + 1.6
 cell = pcell("rppd", x_risn, y_risn, w=f"{RISN[0]:g}u", l=f"{RISN[1]:g}u", b=0)

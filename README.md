@@ -99,7 +99,9 @@ Their tracks end at a short Metal4 riser of their own inside the device rows,
 and their tracks keep extra space from the neighbouring ones. Their devices are
 placed by the risers. RLS stands between the risers of A and GSH, with M9 and
 M13 above it and CLS in the free corner west of M1. CD1 lies over the RD unit
-bars, between the risers of IN and X, and M12 stands on the riser of X.
+bars, between the risers of IN and X, and M12 stands on the riser of X. CISN
+stands west of the riser of IN, just above the ground band. RISN lies between
+its bottom plate and the band, which its VSS end joins through a via stack.
 
 M3 to M6 are one row of 15-finger units mirrored about its centre, with M3 and
 M4 taking four units each, M5 and M6 two each, and a dummy at each end. The
@@ -112,9 +114,9 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 | Bounding box | 518.5 by 231.2 um (119,863 um2) |
 | Metal in series with RF | 67 mohm, as the script prints it per layer |
 | DRC, kit deck | no errors |
-| LVS | 54 devices and 12 ports match |
+| LVS | 56 devices and 12 ports match |
 | MOS devices extracted by Magic | 1015, merged to 22 (20 and two dummy groups) |
-| Wiring capacitance kept by the merge | 2318 fF of 2318 fF |
+| Wiring capacitance kept by the merge | 2329 fF of 2329 fF |
 
 The wiring capacitance of a net below is the sum of the extracted capacitors
 on it. Several of the larger remaining pairs join the terminals of one device
@@ -122,7 +124,7 @@ on it. Several of the larger remaining pairs join the terminals of one device
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| IN | 67 |
+| IN | 71 |
 | a | 62 |
 | x | 65 |
 | GSH | 29 |
