@@ -91,8 +91,9 @@ def main(path, command):
         "=========",
         "",
         "The crossings of the specification's ranges that no locked corner reaches are",
-        "run outside CI. Each bench runs once at every corner below, on the schematic",
-        "with estimated wire loads, and each figure is held to its row.",
+        "run outside CI. Each bench runs once at every corner below, on the extracted",
+        "core with the bias, detector and decoupling blocks as schematics, and each",
+        "figure is held to its row.",
         "",
     ]
     text += table([["Corner", "Process", "Supply", "Temperature", "Passives"],
@@ -103,8 +104,9 @@ def main(path, command):
     text += ["", f"The figures below come from ``{command}``, written by doc/crossings.py.", ""]
     text += table(body)
     text += ["", "Design margins", "--------------", "",
-             "Before the core is drawn the schematic keeps these margins, which extraction",
-             "is expected to use up in part.", ""]
+             "The schematic was held to these margins before the core was drawn, so that",
+             "extraction would not use up the limits. They are shown here on the extracted",
+             "core.", ""]
     text += table(targets)
     text += ["", "Misses", "------", ""]
     text += [f"- {miss}" for miss in misses] or ["Every row holds at every crossing."]

@@ -24,11 +24,9 @@ def main(values_path):
     specs = OrderedDict((s["name"], s) for s in limits["spec"] + own.get("spec", []))
 
     values = OrderedDict()
-    sources = {}
     samples = []
     with open(values_path) as handle:
         for row in csv.DictReader(handle):
-            sources.setdefault(row["row"], set()).add(row["netlist"])
             if "sample" in row["where"]:
                 samples.append(float(row["value"]))
             else:
@@ -36,8 +34,8 @@ def main(values_path):
     if not values:
         raise ValueError(f"{values_path} holds no value")
 
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
     for name, spec in specs.items():
         found = values.get(name, {})
         if name == "s21_mismatch" and samples:
@@ -48,8 +46,7 @@ def main(values_path):
             cells = [""] * (len(CORNERS) - 1) + [", ".join(f"{v:.4g} ({k})" for k, v in found.items())]
         else:
             cells = [f"{found[c]:.4g}" if c in found else "" for c in CORNERS]
-        netlist = ", ".join(sorted(sources.get(name, set()))) or ""
-        print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {netlist} |")
+        print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

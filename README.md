@@ -54,47 +54,56 @@ benches/package.spice and benches/board.spice.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/lna.toml` on the schematic
-netlists with estimated wire loads (before the core was drawn), at the four locked
-corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss,
-1.08 V, -40 C, wcs) and fast (ff, 1.32 V, -40 C, bcs). The last three rows are
-the project's own, at ff with 85 C and 1.08 V. Mismatch is 40 fixed-seed samples at
+Every figure below is from one `signoff run signoff/lna.toml` with lna_core as
+drawn and extracted (build/extracted/lna_core_merged.spice) and the bias,
+detector and decoupling blocks as schematics, at the four locked corners and
+the project's fifth: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs),
+slow_cold (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and fast_hot
+(ff, 1.08 V, 85 C, wcs). The rows marked fast temp=85 vdd=1.08 are the
+project's own at ff with bcs passives. Mismatch is 40 fixed-seed samples at
 slow. The table is printed by doc/results.py from that run's values. The run
-ended in SIGNOFF OPEN, with only the model row open.
+ended in SIGNOFF OPEN: model_agreement waits on the model, and compression
+misses at slow, slow_cold and fast_hot, both on signoff/pending. The stretch
+row core_area is the drawn core's bounding box.
 
-| Row | Limit | Unit | typical | slow | slow_cold | fast |
-|---|---|---|---|---|---|---|
-| s21 | at least 10 | dB | 16.33 | 14.83 | 16.01 | 16.55 |
-| s21_flatness | at most 1.5 | dB | 0.1945 | 0.532 | 0.7202 | 0.143 |
-| s11 | at most -8 | dB | -13.77 | -13.16 | -9.303 | -12.96 |
-| nf | at most 4.5 | dB | 3.617 | 4.33 | 3.169 | 3.03 |
-| s21_mismatch | at least -1, at most 1 | dB |  | -0.53 to 0.42 (40 samples) |  |  |
-| phase_margin | at least 55 | deg | 81.54 | 97.32 | 83.99 | 80.18 |
-| mu | at least 1 |  | 1.203 | 1.19 | 1.184 | 1.207 |
-| startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 |
-| power | at most 20 | mW | 18.79 |  |  |  |
-| det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |
-| det_slope | at least 2 | mV/dB | 8.92 | 6.421 | 9.422 | 8.949 |
-| det_settling | at most 200 | ns | 121.3 | 146.3 | 147.1 | 98.92 |
-| function_typical | at least 10 | dB | 16.46 |  |  |  |
-| function | at least 10 | dB | 16.46 | 15.22 | 16.56 | 16.62 |
-| model_agreement | at most 0.5 | dB | not measured |  |  |  |
-| iip3 | at least -8 | dBm | not measured |  |  |  |
-| det_nf_cost | at most 0.2 | dB | 0.002481 | 0.003824 | 0.002122 | 0.00173 |
-| core_area | no limit | um2 | not measured |  |  |  |
-| s21_fast_hot | at least 10 | dB |  |  |  | 14.98 (fast temp=85 vdd=1.08) |
-| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  | 0.8352 (fast temp=85 vdd=1.08) |
-| s11_fast_hot | at most -8 | dB |  |  |  | -21.53 (fast temp=85 vdd=1.08) |
+| Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|---|
+| s21 | at least 10 | dB | 16.02 | 14.12 | 15.41 | 16.33 | 13.93 |
+| s21_flatness | at most 1.5 | dB | 0.3399 | 0.9882 | 0.8046 | 0.3661 | 1.396 |
+| s11 | at most -8 | dB | -14.93 | -16.89 | -13.41 | -14.06 | -23.51 |
+| nf | at most 4.5 | dB | 3.389 | 4.022 | 2.888 | 2.894 | 3.945 |
+| s21_mismatch | at least -1, at most 1 | dB |  | -0.44 to 0.49 (40 samples) |  |  |  |
+| phase_margin | at least 55 | deg | 90.09 | 115.5 | 101 | 81.71 | 110.6 |
+| mu | at least 1 |  | 1.196 | 1.176 | 1.044 | 1.113 | 1.194 |
+| startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 | 1 |
+| power | at most 20 | mW | 18.89 |  |  |  |  |
+| det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 |
+| det_slope | at least 2 | mV/dB | 8.796 | 5.981 | 8.885 | 9.34 | 6.035 |
+| det_settling | at most 200 | ns | 122.1 | 147.1 | 147.1 | 98.84 | 145.5 |
+| function_typical | at least 10 | dB | 16.31 |  |  |  |  |
+| function | at least 10 | dB | 16.31 | 14.84 | 16.04 | 16.62 | 14.85 |
+| model_agreement | at most 0.5 | dB | not measured |  |  |  |  |
+| iip3 | at least -8 | dBm | not measured |  |  |  |  |
+| det_nf_cost | at most 0.2 | dB | 0.002403 | 0.003663 | 0.002125 | 0.001736 | 0.003929 |
+| core_area | no limit | um2 |  |  |  |  | 1.199e+05 (the bounding box of lna_core) |
+| s21_fast_hot | at least 10 | dB |  |  |  |  | 15.04 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.4771 (fast temp=85 vdd=1.08) |
+| s11_fast_hot | at most -8 | dB |  |  |  |  | -27.22 (fast temp=85 vdd=1.08) |
+| compression | at least -0.5, at most 0.5 | dB | -0.4253 | -0.6468 | -1.122 | -0.3537 | -0.5927 |
+| test_toggle | at least -0.1, at most 0.1 | dB | -0.003688 | -0.00326 | -0.00829 | -0.003694 | -0.002132 |
+| test_toggle_det | at most 10 | mV | 1.48 | 1.32 | 0.9318 | 1.561 | 1.512 |
+| vg1_buffer_overshoot | at most 13 | % | 1.731 | 0.1125 | 0.3737 | 2.766 | 1.534 |
+| det_idle_current | at most 1 | uA | 0.001468 | 0.002547 | 3.863e-05 | 0.00122 | 0.07138 |
 
-![S21, S11 and noise figure at the four corners](doc/lna_curves.png)
+![S21, S11 and noise figure at the five corners](doc/lna_curves.png)
 
 The curves are drawn by doc/plots.py from the same run. The loop bench also
-prints the loop gain at 1.7 GHz, 0.82 at typical and 0.61 to 0.84 over the
-corners, far below the 2.5 first budgeted. Node A carries about
-0.40 pF (an operating-point estimate at typical that counts the pair gate
-capacitance whole, seen through C_LS), mostly gate and drain overlap. The match
-at the top of the band comes from the lead capacitor across RD1 and the bypass
-across RF instead, which doc/failures.rst describes.
+prints the loop gain at 1.7 GHz, 0.67 to 1.08 over the corners, far below the
+2.5 first budgeted. The match at the top of the band comes from the lead
+capacitor across RD1 and the bypass across RF, which doc/failures.rst
+describes. doc/design_review.rst sets the extracted figures beside the
+schematic ones, and doc/crossings.rst gives every row at the crossings of the
+specification's ranges.
 
 ## Layout of the core
 
