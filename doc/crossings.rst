@@ -2,8 +2,9 @@ Crossings
 =========
 
 The crossings of the specification's ranges that no locked corner reaches are
-run outside CI. Each bench runs once at every corner below, on the schematic
-with estimated wire loads, and each figure is held to its row.
+run outside CI. Each bench runs once at every corner below, on the extracted
+core with the bias, detector and decoupling blocks as schematics, and each
+figure is held to its row.
 
 .. list-table::
    :header-rows: 1
@@ -47,40 +48,40 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - ss_high_hot
    * - s21
      - at least 10
-     - 14.28
-     - 16.06
-     - 15.85
-     - 16.11
+     - 14.21
+     - 16.03
+     - 15.3
+     - 15.46
    * - s21_flatness
      - at most 1.5
-     - 0.5948
-     - 1.039
-     - 0.7084
-     - 0.6453
+     - 0.2849
+     - 0.4366
+     - 0.649
+     - 0.7279
    * - s11
      - at most -8
-     - -15.68
-     - -18.48
-     - -20.2
-     - -15.77
+     - -19.24
+     - -18.74
+     - -15.51
+     - -12.87
    * - nf
      - at most 4.5
-     - 4.385
-     - 2.977
-     - 2.936
-     - 3.738
+     - 4.329
+     - 2.941
+     - 2.905
+     - 3.712
    * - phase_margin
      - at least 55
-     - 147.5
-     - 112.8
-     - 93.92
-     - 93.07
+     - 139.3
+     - 104.9
+     - 89.48
+     - 89.05
    * - mu
      - at least 1
-     - 1.206
-     - 1.147
-     - 1.186
-     - 1.186
+     - 1.187
+     - 1.049
+     - 1.19
+     - 1.191
    * - startup
      - at least 0.9, at most 1.1
      - 1
@@ -95,34 +96,34 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 1
    * - det_slope
      - at least 2
-     - 4.414
-     - 8.208
-     - 12.33
-     - 11.2
+     - 4.09
+     - 7.488
+     - 10.66
+     - 9.68
    * - det_settling
      - at most 200
      - 102.1
-     - 101.2
-     - 142.3
-     - 144.6
+     - 101.3
+     - 143
+     - 144.7
    * - function
      - at least 10
-     - 14.77
-     - 16.83
-     - 16.5
-     - 16.7
+     - 14.44
+     - 16.38
+     - 15.81
+     - 16.01
    * - compression
      - at least -0.5, at most 0.5
-     - -0.5265 (missed)
-     - -0.8087 (missed)
-     - -0.6518 (missed)
-     - -0.4061
+     - -0.534 (missed)
+     - -0.7776 (missed)
+     - -0.6156 (missed)
+     - -0.378
    * - test_toggle
      - at least -0.1, at most 0.1
-     - 0.00302
-     - -0.003701
-     - -0.004108
-     - -0.001476
+     - -0.002443
+     - -0.002923
+     - -0.003595
+     - -0.002278
    * - test_toggle_det
      - at most 10
      - 1.596
@@ -143,10 +144,10 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 0.002976
    * - s21_test_floating
      - at least 10
-     - 14.28
-     - 16.06
-     - 15.85
-     - 16.11
+     - 14.21
+     - 16.03
+     - 15.3
+     - 15.46
    * - det_test_floating
      - at most 10
      - 1.599
@@ -157,8 +158,9 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
 Design margins
 --------------
 
-Before the core is drawn the schematic keeps these margins, which extraction
-is expected to use up in part.
+The schematic was held to these margins before the core was drawn, so that
+extraction would not use up the limits. They are shown here on the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -171,27 +173,27 @@ is expected to use up in part.
      - ss_high_hot
    * - nf
      - at most 4.2
-     - 4.385 (missed)
-     - 2.977
-     - 2.936
-     - 3.738
+     - 4.329 (missed)
+     - 2.941
+     - 2.905
+     - 3.712
    * - s21_flatness
      - at most 1.2
-     - 0.5948
-     - 1.039
-     - 0.7084
-     - 0.6453
+     - 0.2849
+     - 0.4366
+     - 0.649
+     - 0.7279
    * - s11
      - at most -9.5
-     - -15.68
-     - -18.48
-     - -20.2
-     - -15.77
+     - -19.24
+     - -18.74
+     - -15.51
+     - -12.87
 
 Misses
 ------
 
-- compression at ss_bcs_hot: -0.5265
-- compression at ss_bcs_cold: -0.8087
-- compression at ff_wcs_cold: -0.6518
-- nf margin at ss_bcs_hot: 4.385
+- compression at ss_bcs_hot: -0.534
+- compression at ss_bcs_cold: -0.7776
+- compression at ff_wcs_cold: -0.6156
+- nf margin at ss_bcs_hot: 4.329
