@@ -38,7 +38,7 @@ def device(line, number):
 
 def merge(lines):
     """Merge the finger devices of each MOS; return the netlist, MOS count before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for number, raw in enumerate(lines, 1):
         line = raw.strip()
@@ -59,7 +59,6 @@ def merge(lines):
                 groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
                                "model": model, "l": params["l"], "rest": rest, "ng": 0, "w": 0.0,
                                "pd": 0.0, "ps": 0.0, "area": {}, "same": [0.0, 0.0]}
-                order.append(key)
                 out.append(key)
             group = groups[key]
             group["ng"] += int(value(params.get("ng", "1"), number))
@@ -94,7 +93,7 @@ def merge(lines):
         params += [f"{k}={v}" for k, v in group["rest"]]
         text.append(" ".join([group["name"], group["drain"], group["gate"], group["source"], group["bulk"],
                               group["model"]] + params))
-    return text, before, len(order)
+    return text, before, len(groups)
 
 
 def main(source, target):

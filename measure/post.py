@@ -51,8 +51,7 @@ def det_figures(arguments):
 def function_figures(arguments):
     time, vectors = read_wrdata(data_file("function.dat"), ["out"])
     stop = time[-1] if arguments.stop is None else arguments.stop
-    amplitude = tone.tone_amplitude(time, vectors["out"], arguments.freq, arguments.start, stop)
-    return {"gain_db": tone.transducer_gain_db(amplitude, arguments.pin_dbm)}
+    return {"gain_db": gain_db(time, vectors["out"], (arguments.start, stop), arguments.pin_dbm, arguments.freq)}
 
 
 def gain_db(time, out, window, pin_dbm, frequency=1.2e9):
