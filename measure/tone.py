@@ -6,6 +6,10 @@ from measure.window import covers, resample, series
 
 POINTS_PER_CYCLE = 20
 
+# a product below this share of its fundamental (-100 dBc) is the fit's own
+# leakage between tones, not distortion
+PRODUCT_FLOOR = 1e-5
+
 
 def tone_amplitude(t, v, f, t_start, t_stop):
     """Peak amplitude at f from a fit of DC, cosine and sine over whole cycles."""
@@ -42,3 +46,28 @@ def transducer_gain_db(v_out_amp, p_in_dbm, z0=50.0):
     load = amplitude**2 / (2 * z0)
     with np.errstate(divide="ignore"):
         return 10 * np.log10(load / available_power_w(p_in_dbm))
+
+
+def output_dbm(amplitude, z0=50.0):
+    amplitude = float(amplitude)
+    if not amplitude > 0:
+        raise ValueError("tone amplitude must be positive")
+    return 10 * math.log10(amplitude**2 / (2 * z0) / 1e-3)
+
+
+def iip3_dbm(t, v, p_in_dbm, f1, f2, t_start, t_stop, z0=50.0):
+    """Input IP3 from a two-tone output, the lower of the two third-order sides.
+
+    The window must hold whole cycles of f1, f2, 2 f1 - f2 and 2 f2 - f1 so that
+    each tone's fit is not disturbed by the others.
+    """
+    if not 0 < f1 < f2:
+        raise ValueError("need 0 < f1 < f2")
+    fundamentals = [tone_amplitude(t, v, f, t_start, t_stop) for f in (f1, f2)]
+    products = [tone_amplitude(t, v, f, t_start, t_stop) for f in (2 * f1 - f2, 2 * f2 - f1)]
+    points = []
+    for fundamental, product in zip(fundamentals, products):
+        if not product > PRODUCT_FLOOR * fundamental:
+            raise ValueError("no third-order product stands above the fit's numerical floor")
+        points.append(p_in_dbm + (output_dbm(fundamental, z0) - output_dbm(product, z0)) / 2)
+    return min(points)

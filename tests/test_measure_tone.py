@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.tone import emf_amplitude, tone_amplitude, transducer_gain_db
+from measure.tone import emf_amplitude, iip3_dbm, tone_amplitude, transducer_gain_db
 
 F = 1.2e9
 
@@ -72,3 +72,40 @@ def test_transducer_gain():
     assert transducer_gain_db(0.02, -40) == pytest.approx(10 * math.log10(0.02**2 / 100 / 1e-7))
     with pytest.raises(ValueError):
         transducer_gain_db(-0.01, -40)
+
+
+def two_tone(first_product, second_product, stop=200e-9, step=1e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    f1, f2 = 1.2e9, 1.22e9
+    value = (
+        0.1 * np.cos(2 * np.pi * f1 * time)
+        + 0.1 * np.cos(2 * np.pi * f2 * time + 0.4)
+        + first_product * np.cos(2 * np.pi * (2 * f1 - f2) * time + 1.1)
+        + second_product * np.cos(2 * np.pi * (2 * f2 - f1) * time - 0.5)
+    )
+    return time, value
+
+
+def test_iip3_takes_the_stronger_product_in_either_order():
+    # 0.1 V peak is -10 dBm in 50 ohm, 1 mV -50 dBm and 0.1 mV -70 dBm, so the
+    # sides read -30 + 40/2 = -10 dBm and -30 + 60/2 = 0 dBm
+    for products in [(1e-3, 1e-4), (1e-4, 1e-3)]:
+        time, value = two_tone(*products)
+        assert iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 100e-9, 200e-9) == pytest.approx(-10.0, abs=0.01)
+
+
+def test_iip3_follows_input_power():
+    time, value = two_tone(1e-3, 1e-3)
+    assert iip3_dbm(time, value, -20.0, 1.2e9, 1.22e9, 100e-9, 200e-9) == pytest.approx(0.0, abs=0.01)
+
+
+def test_iip3_without_products_fails():
+    time, value = two_tone(0.0, 0.0)
+    with pytest.raises(ValueError):
+        iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 100e-9, 200e-9)
+
+
+def test_iip3_tones_out_of_order():
+    time, value = two_tone(1e-3, 1e-3)
+    with pytest.raises(ValueError):
+        iip3_dbm(time, value, -30.0, 1.22e9, 1.2e9, 100e-9, 200e-9)
