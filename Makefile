@@ -4,12 +4,13 @@ BENCHES := sp noise loop startup det function compression toggle
 CROSSING_BENCHES := $(BENCHES) bias_block det_block float_test
 CROSSING_CORNERS := ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ss_high_hot
 CORNER ?= typical
+CORNERS := typical,slow,slow_cold,fast,fast_hot
 JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all benches test unit signoff crossings lock clean layout extract plot
+.PHONY: all benches test unit signoff crossings linearity lock clean layout extract plot
 
 all: benches
 
@@ -36,6 +37,15 @@ crossings: extract
 	status=$$?; \
 	python3 doc/crossings.py build/crossings/spec/values.csv \
 		"signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0" > doc/crossings.rst || exit 1; \
+	exit $$status
+
+# the model's sweep over input power against the extracted core at -40, -27 and
+# -20 dBm, at every corner, outside CI
+linearity: extract
+	signoff sim signoff/lna.toml model linearity --corner $(CORNERS) -j $(JOBS) --out build/linearity; \
+	status=$$?; \
+	python3 doc/linearity.py build/linearity \
+		"signoff sim signoff/lna.toml model linearity --corner $(CORNERS) --out build/linearity" > doc/linearity.rst || exit 1; \
 	exit $$status
 
 # refresh the locked limits from the shared lock, when it is beside the project

@@ -33,7 +33,7 @@ def body(deck):
 def simulate(folder, title, text, osdi=()):
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    libraries = [kit / name for name in mismatch.OSDI] + [Path(path) for path in osdi]
+    libraries = [kit / name for name in mismatch.OSDI] + [Path(path).resolve() for path in osdi]
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in libraries))
     (folder / "run.sp").write_text(f"{title}\n{text}")
     with open(folder / "run.log", "w") as log:

@@ -27,6 +27,9 @@ tran 2n 5u 0 10n
 let idd = -(vsupply#branch + vsupplyo#branch + vtee#branch)
 meas tran idd_ramp avg idd from=4.5u to=5u
 meas tran supply avg v(vdd_board) from=4.5u to=5u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat idd
 
 * forced start from the full-supply operating point
 alterparam start_share=1

@@ -163,11 +163,19 @@ Headroom at slow, hot and low supply
 At ss with bcs passives, 85 C and 1.08 V, G sat at 0.97 V, M13 and M9 were 0.10
 and 0.12 V below saturation, and NF read 4.76 dB with S21 at 12.0 dB. VREF's
 drop is now 0.23 V instead of 0.27 V, the bleed source and its diode are twice
-as wide, and R_LS is 2.07 kohm. A wider M2 (150 um) lowered its saturation
-voltage but its capacitance at A raised the flatness at fast_hot to 1.79 dB,
-and a lower VCAS cost up to 0.2 dB of NF, so neither was kept. That
-crossing now reads NF 4.39 dB and S21 14.3 dB, still above the 4.2 dB held on
-the schematic elsewhere.
+as wide, and R_LS is 2.07 kohm. Three attempts were run against the 4.2 dB
+margin at that crossing, each on the schematic with the noise bench:
+
+1. The changes above, as built: NF 4.39 dB and S21 14.3 dB (4.33 dB on the
+   extracted core).
+2. M2 widened from 100 to 150 um to lower its saturation voltage: NF 4.32 dB,
+   but its capacitance at A raised the flatness at fast_hot to 1.79 dB, above
+   the 1.5 dB row, so it was not kept.
+3. A lower VCAS: up to 0.2 dB more NF, because M1 then loses headroom, so it
+   was not kept.
+
+The margin stays missed at that crossing with the best figure 4.33 dB on the
+extracted core, and the specification's 4.5 dB row holds there.
 
 Flatness at fast_hot
 --------------------
@@ -262,3 +270,22 @@ carried 130 to 200 fF of wiring each (a 202 fF, x 174 fF, IN 181 fF). With a loo
 gain of only 0.6 to 0.8 at the top of the band, S11 on the extracted core read
 -6.5 dB at slow_cold. The loop nets now end at short risers inside the device
 rows, CLS and CD1 lie among their devices, and S11 reads -12.3 dB there.
+
+Model reading low
+-----------------
+The first fit of the model read S21 at 1.2 GHz 0.16 to 0.32 dB below the
+extracted core at the five corners, though its open-loop residual was only 5 %.
+Setting the open-loop responses of the model one at a time into the
+transistors' closed loop showed where the error came from. Driving S moved A
+1.21 times as much as driving IN, which is M1's body effect, so the model's
+input device gained gmb1. RD2 returns to VG1, whose 15 pF and buffer leave 9
+ohm at 1.2 GHz and more below, so VG1 became a node of the model. The input
+admittance fell from 2.2 to 1.2 pF over the band, a Miller load through node A,
+so the gate gained a capacitance to A. The A-to-GSH ratio read 0.966 on the
+transistors and 0.936 in the model, which had no conductance at GSH. These
+left the error at 0.12 to 0.35 dB. Weighting the port transfers (the G return,
+the IN and OUT currents) three times the inner nodes took it to 0.01 to 0.20
+dB, and fitting over 0.2 to 3 GHz instead of 0.1 to 4 GHz, where the residual
+below 200 MHz had pulled the parameters, to 0.02 to 0.07 dB, with the loop
+phase at 1.2 GHz within 1.1 degrees of the transistors'. The figures come from runs of
+the model bench's decks at each corner on the extracted core.

@@ -60,15 +60,23 @@ def gain_db(time, out, window, pin_dbm, frequency=1.2e9):
 
 
 def compression_figures(arguments):
+    """Gain at each level, and each level's gain less the gain at the first.
+
+    The first two levels keep their plain names (compression_db is the second
+    level's), so the compression bench reads as before.
+    """
+    levels = arguments.levels
+    if len(levels) < 2 or len(set(levels)) != len(levels):
+        raise ValueError("need at least two different levels")
     gains = {}
-    for level in (40, 27):
+    for level in levels:
         time, vectors = read_wrdata(data_file(f"compression_{level}.dat"), ["out"])
         gains[level] = gain_db(time, vectors["out"], (time[-1] - arguments.span, time[-1]), -level)
-    return {
-        "gain_40_db": gains[40],
-        "gain_27_db": gains[27],
-        "compression_db": gains[27] - gains[40],
-    }
+    figures = {f"gain_{level}_db": gains[level] for level in levels}
+    figures["compression_db"] = gains[levels[1]] - gains[levels[0]]
+    for level in levels[2:]:
+        figures[f"compression_{level}_db"] = gains[level] - gains[levels[0]]
+    return figures
 
 
 def toggle_figures(arguments):
@@ -106,8 +114,9 @@ def parser():
     bench.add_argument("--stop", type=float, default=None, help="end of the fit span (s), the last sample when left out")
     bench.set_defaults(measure=function_figures)
 
-    bench = benches.add_parser("compression", help="compression_40.dat and compression_27.dat: tone at the load at -40 and -27 dBm")
+    bench = benches.add_parser("compression", help="compression_LEVEL.dat: tone at the load at -LEVEL dBm")
     bench.add_argument("--span", type=float, required=True, help="fit span at the end of each run (s)")
+    bench.add_argument("--levels", type=int, nargs="+", default=[40, 27], help="available source powers, in dB below 1 mW, the reference first")
     bench.set_defaults(measure=compression_figures)
 
     bench = benches.add_parser("toggle", help="toggle.dat: tone at the load and DET around a TEST pulse")

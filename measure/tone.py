@@ -71,3 +71,19 @@ def iip3_dbm(t, v, p_in_dbm, f1, f2, t_start, t_stop, z0=50.0):
             raise ValueError("no third-order product stands above the fit's numerical floor")
         points.append(p_in_dbm + (output_dbm(fundamental, z0) - output_dbm(product, z0)) / 2)
     return min(points)
+
+
+def p1db_dbm(p_in_dbm, gain_db):
+    """Input power where the gain first falls 1 dB below its value at the lowest power."""
+    p_in = np.asarray(p_in_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    if p_in.shape != gain.shape or p_in.size < 2 or np.any(np.diff(p_in) <= 0):
+        raise ValueError("need rising input powers, one gain each, at least 2")
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("gain holds a value that is not finite")
+    drop = gain[0] - gain
+    beyond = np.nonzero(drop >= 1.0)[0]
+    if len(beyond) == 0:
+        raise ValueError("the gain does not fall 1 dB over the sweep")
+    k = beyond[0]
+    return float(np.interp(1.0, [drop[k - 1], drop[k]], [p_in[k - 1], p_in[k]]))

@@ -211,6 +211,24 @@ def test_compression(tmp_path, monkeypatch, capsys, gain_40, gain_27):
     assert printed["compression_db"] == pytest.approx(gain_27 - gain_40, abs=0.002)
 
 
+def test_compression_at_three_levels(tmp_path, monkeypatch, capsys):
+    for level, gain in ((40, 16.5), (27, 16.0), (20, 14.5)):
+        time = uneven_time(100e-9)
+        write(tmp_path / f"compression_{level}.dat", ["time", "out"], [time, tone_at_gain(time, gain, -level)])
+    code, out, err = call(monkeypatch, capsys, tmp_path, "compression", "--span", "40e-9", "--levels", "40", "27", "20")
+    assert code == 0, err
+    printed = figures(out)
+    assert list(printed) == ["gain_40_db", "gain_27_db", "gain_20_db", "compression_db", "compression_20_db"]
+    assert printed["compression_db"] == pytest.approx(-0.5, abs=0.002)
+    assert printed["compression_20_db"] == pytest.approx(-2.0, abs=0.002)
+
+
+def test_compression_needs_two_levels(tmp_path, monkeypatch, capsys):
+    code, out, err = call(monkeypatch, capsys, tmp_path, "compression", "--span", "40e-9", "--levels", "40", "40")
+    assert code != 0
+    assert "two different levels" in err
+
+
 def test_compression_missing_level(tmp_path, monkeypatch, capsys):
     time = uneven_time(100e-9)
     write(tmp_path / "compression_40.dat", ["time", "out"], [time, tone_at_gain(time, 16.0, -40)])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.tone import emf_amplitude, iip3_dbm, tone_amplitude, transducer_gain_db
+from measure.tone import emf_amplitude, iip3_dbm, p1db_dbm, tone_amplitude, transducer_gain_db
 
 F = 1.2e9
 
@@ -109,3 +109,19 @@ def test_iip3_tones_out_of_order():
     time, value = two_tone(1e-3, 1e-3)
     with pytest.raises(ValueError):
         iip3_dbm(time, value, -30.0, 1.22e9, 1.2e9, 100e-9, 200e-9)
+
+
+def test_p1db_interpolates_the_first_crossing():
+    power = [-40, -30, -20, -10, 0]
+    # 0.5 dB down at -20 and 1.5 dB at -10: 1 dB at -15; a later recovery must not count
+    assert p1db_dbm(power, [16.0, 15.9, 15.5, 14.5, 16.0]) == pytest.approx(-15.0)
+    assert p1db_dbm(power, [16.0, 15.8, 14.0, 13.0, 12.0]) == pytest.approx(-30 + 10 * 0.8 / 1.8)
+
+
+def test_p1db_without_compression_or_garbled():
+    with pytest.raises(ValueError, match="does not fall"):
+        p1db_dbm([-40, -30], [16.0, 15.5])
+    with pytest.raises(ValueError):
+        p1db_dbm([-30, -40], [16.0, 14.0])
+    with pytest.raises(ValueError):
+        p1db_dbm([-40, -30], [16.0, float("nan")])

@@ -1,0 +1,275 @@
+"""Write doc/datasheet_results.rst from a signoff run and the branches run."""
+import csv
+import re
+import sys
+import tomllib
+from collections import OrderedDict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import sparams, supply  # noqa: E402
+from measure.window import band_mask  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+
+CORNERS = ["typical", "slow", "slow_cold", "fast", "fast_hot"]
+BAND = (0.4e9, 1.7e9)
+MODEL_PARAMETERS = [
+    ("gm1", "S", "input device transconductance"),
+    ("gmb1", "S", "input device body transconductance"),
+    ("f2", "Hz", "first cascode pole"),
+    ("f3", "Hz", "second cascode pole"),
+    ("fz", "Hz", "cascode zero"),
+    ("r_a", "ohm", "resistance at node A"),
+    ("c_a", "F", "capacitance at node A"),
+    ("c_gsh", "F", "capacitance at GSH"),
+    ("c_gpr", "F", "capacitance at GPR"),
+    ("gm_o", "S", "output pair transconductance"),
+    ("gm_f", "S", "replica transconductance folded into S"),
+    ("f_f", "Hz", "fold pole"),
+    ("gm_x", "S", "replica transconductance into X"),
+    ("v_sat", "V", "saturation voltage of the pair's cubic"),
+    ("c_in", "F", "input capacitance to VSS"),
+    ("c_gs", "F", "input device gate-source capacitance"),
+    ("c_ga", "F", "input capacitance to node A"),
+    ("r_f", "ohm", "RF"),
+    ("c_f", "F", "bypass across RF"),
+    ("r_d1", "ohm", "RD1"),
+    ("c_d1", "F", "lead capacitor across RD1"),
+    ("r_d2", "ohm", "RD2"),
+    ("r_o", "ohm", "RO"),
+    ("c_o", "F", "output capacitance"),
+    ("e_n", "V/rtHz", "input noise voltage at 1.2 GHz"),
+    ("i_n", "A/rtHz", "input noise current at 1.2 GHz"),
+]
+MODEL_FIGURES = ["s21_model_db", "s21_transistor_db", "s21_err_db", "loop_phase_err_deg", "s11_db", "nf_model_db", "iip3_dbm"]
+
+CAP_SPACING = 3.0
+DEVICE_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim")
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def printed(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise ValueError(f"{path} prints no figure")
+    return figures
+
+
+def specs():
+    limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+    return OrderedDict((spec["name"], spec) for spec in limits["spec"] + own.get("spec", []))
+
+
+def limit_text(spec):
+    parts = [f"at least {spec['min']:g}" if "min" in spec else "", f"at most {spec['max']:g}" if "max" in spec else ""]
+    return ", ".join(part for part in parts if part) or "none"
+
+
+def worst(spec, values):
+    """The value nearest its limit, or past it the furthest, and where."""
+    def distance(value):
+        low, high = spec.get("min"), spec.get("max")
+        gaps = []
+        if low is not None:
+            gaps.append(value - low)
+        if high is not None:
+            gaps.append(high - value)
+        return min(gaps) if gaps else 0.0
+    if "min" not in spec and "max" not in spec:
+        where, value = next(iter(values.items()))
+        return where, value
+    return min(values.items(), key=lambda item: distance(item[1]))
+
+
+def holds(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def source(spec):
+    figure = spec["figure"]
+    if figure.startswith("model."):
+        return "model against the extracted core" if spec["name"] == "model_agreement" else "model"
+    if figure.endswith(".area_um2"):
+        return "drawn layout"
+    if spec.get("cell") in ("lna_bias", "lna_det"):
+        return "schematic block"
+    return "extracted core"
+
+
+def rows_table(values_path):
+    values = OrderedDict()
+    with open(values_path) as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], OrderedDict())[row["where"]] = float(row["value"])
+    body = [["Row", "Limit", "Worst", "Unit", "At", "Source", "Status"]]
+    for name, spec in specs().items():
+        found = values.get(name)
+        if not found:
+            body.append([name, limit_text(spec), "not measured", spec.get("unit", ""), "", source(spec), "open"])
+            continue
+        where, value = worst(spec, found)
+        if "sample" in where:
+            where = f"{where.split(' sample')[0]}, {len(found)} samples"
+        status = "met" if holds(spec, value) else "missed"
+        if spec.get("stretch"):
+            status += " (stretch)"
+        body.append([name, limit_text(spec), f"{value:.4g}", spec.get("unit", ""), where, source(spec), status])
+    return body
+
+
+def port_table(run):
+    body = [["Corner", "S22 greatest (dB)", "S12 greatest (dB)", "Reverse isolation least (dB)"]]
+    for corner in CORNERS:
+        net = sparams.load_network(run / "spec" / "sp" / corner / "sp.dat")
+        mask = band_mask(net.f, *BAND)
+        s22 = sparams.db(net.s[mask, 1, 1]).max()
+        s12 = sparams.db(net.s[mask, 0, 1]).max()
+        body.append([corner, f"{s22:.1f}", f"{s12:.1f}", f"{-s12:.1f}"])
+    return body
+
+
+def startup_table(run):
+    body = [["Corner", "Supply current settled within 2 % (us after the ramp starts)"]]
+    for corner in CORNERS:
+        time, vectors = read_wrdata(run / "spec" / "startup" / corner / "startup.dat", ["idd"])
+        settled = supply.settle_time(time, vectors["idd"], 4.5e-6, 5e-6)
+        body.append([corner, f"{settled * 1e6:.2f}"])
+    return body
+
+
+def model_tables(run):
+    figures = {corner: printed(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    agreement = [["Corner"] + MODEL_FIGURES]
+    for corner in CORNERS:
+        agreement.append([corner] + [f"{figures[corner][name]:.3f}" if name in figures[corner] else "not printed" for name in MODEL_FIGURES])
+    parameters = [["Parameter", "Typical", "Unit", "Meaning"]]
+    for name, unit, meaning in MODEL_PARAMETERS:
+        parameters.append([name, f"{figures['typical'][name]:.4g}", unit, meaning])
+    return agreement, parameters
+
+
+def branch_table(branches):
+    figures = printed(branches / "spec" / "branches" / "typical" / "run.log")
+    names = [
+        ("input_stage_ma", "input stage, M1 through RA and M9 (VDD)"),
+        ("bleed_ma", "level-shifter bleed, M13 (VDD)"),
+        ("references_ma", "bleed and M12 reference diodes (VDD)"),
+        ("fold_source_ma", "fold source M10, replica half and fold excess (VDD)"),
+        ("shunt_source_ma", "shunt source M12 into X (VDD)"),
+        ("bias_and_detector_ma", "lna_bias and lna_det, the rest of VDD"),
+        ("output_tail_ma", "output tail M7, from OUT and VDDO"),
+        ("replica_tail_ma", "replica tail M8, from M10 and M12"),
+        ("vdd_ma", "VDD pin"),
+        ("vddo_ma", "VDDO pin"),
+        ("out_ma", "OUT, through the board's bias tee"),
+    ]
+    body = [["Branch", "Current (mA)"]]
+    body += [[label, f"{figures[name]:.3f}"] for name, label in names]
+    body.append(["power, all three supplies (mW)", f"{figures['total_mw']:.2f}"])
+    return body
+
+
+def device_area(path):
+    """Capacitor area with a 3 um spacing ring, and the summed area of the other kit devices, in um2."""
+    capacitors = others = 0.0
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(";")[0].split()
+        kinds = [field for field in fields if field in DEVICE_KINDS]
+        if not fields or not fields[0].upper().startswith("X") or not kinds:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+        width = float(sizes["w"].rstrip("u"))
+        length = float(sizes["l"].rstrip("u"))
+        if kinds[0] == "cap_cmim":
+            capacitors += (width + CAP_SPACING) * (length + CAP_SPACING)
+        elif kinds[0] in ("rppd", "rsil", "rhigh"):
+            others += width * length
+        else:
+            others += width * (length + 0.6)
+    return capacitors, others
+
+
+def area_table(core_area):
+    """The drawn core, and the other blocks estimated with the core's packing."""
+    core_capacitors, core_others = device_area(ROOT / "circuits" / "lna_core.spice")
+    factor = (core_area - core_capacitors) / core_others
+    body = [["Block", "Capacitors (um2)", "Other devices (um2)", "Area (um2)", "Source"]]
+    body.append(["lna_core", f"{core_capacitors:,.0f}", f"{core_others:,.0f}", f"{core_area:,.0f}", "drawn bounding box"])
+    total = core_area
+    for block in ("lna_bias", "lna_det", "lna_decap"):
+        capacitors, others = device_area(ROOT / "circuits" / f"{block}.spice")
+        area = capacitors + others * factor
+        total += area
+        body.append([block, f"{capacitors:,.0f}", f"{others:,.0f}", f"{area:,.0f}", "estimate"])
+    body.append(["lna_top without pads", "", "", f"{total:,.0f}", "sum"])
+    return body, factor
+
+
+def main(run, branches, command, branches_command):
+    run, branches = Path(run), Path(branches)
+    values = {}
+    with open(run / "spec" / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+    core_area = next(iter(values["core_area"].values()))
+
+    agreement, parameters = model_tables(run)
+    text = [
+        "..",
+        f"   Generated by doc/datasheet.py from ``{command}`` and",
+        f"   ``{branches_command}``. Do not edit.",
+        "",
+        "Every row",
+        "---------",
+        "",
+        f"Each row's worst figure over the corners of ``{command}``, with the corner",
+        "that gave it. The transistor rows ran on lna_core as drawn and extracted with",
+        "lna_bias, lna_det and lna_decap as schematics; the model rows ran the Verilog-A",
+        "model fitted at the same corner.",
+        "",
+    ]
+    text += table(rows_table(run / "spec" / "values.csv"))
+    text += ["", "Output match and reverse isolation", "----------------------------------", "",
+             "Greatest S22 and S12 from 0.4 to 1.7 GHz on the extracted core, from the same run's sp bench.", ""]
+    text += table(port_table(run))
+    text += ["", "Start-up", "--------", "",
+             "Time for the supply current to settle within 2 % of its final value after a",
+             "1 us supply ramp from zero, from the same run's startup bench.", ""]
+    text += table(startup_table(run))
+    text += ["", "Current by branch", "-----------------", "",
+             f"DC currents at typical on the schematic, from ``{branches_command}``.", ""]
+    text += table(branch_table(branches))
+    areas, factor = area_table(core_area)
+    text += ["", "Area", "----", "",
+             "lna_core is drawn. The other blocks are estimated from their schematics: each",
+             "MIM capacitor with a 3 um ring, and the other devices at the packing of the",
+             f"drawn core, whose area less its capacitors is {factor:.1f} times its other devices.", ""]
+    text += table(areas)
+    text += ["", "Model", "-----", "",
+             "The model bench's figures at every corner, from the same run.", ""]
+    text += table(agreement)
+    text += ["", "Fitted parameters at typical:", ""]
+    text += table(parameters)
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 doc/datasheet.py RUN BRANCHES_RUN COMMAND BRANCHES_COMMAND")
+    main(*sys.argv[1:])
