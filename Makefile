@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all benches test unit signoff crossings linearity lock clean layout extract plot
+.PHONY: all benches test unit signoff crossings linearity datasheet lock clean layout extract plot
 
 all: benches
 
@@ -47,6 +47,13 @@ linearity: extract
 	python3 doc/linearity.py build/linearity \
 		"signoff sim signoff/lna.toml model linearity --corner $(CORNERS) --out build/linearity" > doc/linearity.rst || exit 1; \
 	exit $$status
+
+# the datasheet's tables from the last signoff run of signoff/lna.toml, with the
+# branch currents of the schematic at typical
+datasheet:
+	signoff sim signoff/lna.toml branches --corner typical --schematic --out build/branches
+	python3 doc/datasheet.py build/signoff/lna build/branches "signoff run signoff/lna.toml" \
+		"signoff sim signoff/lna.toml branches --corner typical --schematic" > doc/datasheet_results.rst
 
 # refresh the locked limits from the shared lock, when it is beside the project
 lock:

@@ -1,0 +1,261 @@
+wavecatch-lna datasheet
+=======================
+
+wavecatch-lna is a wideband low-noise amplifier for 0.4 to 1.7 GHz, delivered as
+hard IP in IHP SG13G2 with sg13_lv MOS at 1.2 V and no inductor on chip. It is a
+dual-loop power-to-current amplifier. A cascoded common-source input stage
+drives node G through a level shifter. G drives an output pair, which delivers
+the output as a current into the 50 ohm load, and a replica pair scaled to half
+of it. The replica's current returns through two feedback networks: folded into
+the input device's source resistor RF (the series loop, which sets the gain)
+and through RD1 to the input (the shunt loop, which sets the input impedance).
+Both loops close through G. A constant-gm bias with start-up feeds both pairs,
+and a square-law power detector on OUT, enabled by the TEST pin, serves
+production test.
+
+The IP has no clocked logic. TEST is a static pin buffered by two transistor
+inverters inside lna_det, so no RTL, synthesis or place-and-route view exists,
+and the sign-off reports its logic, Liberty and timing checks as not applicable
+for that reason.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - IN
+     - input
+     - RF, DC of about 0.45 to 0.6 V set on chip
+     - amplifier input, matched to 50 ohm; couple the source through a DC block
+   * - OUT
+     - output
+     - RF current, DC at the supply through an off-chip bias tee
+     - amplifier output into 50 ohm; couple the load through a DC block
+   * - TEST
+     - input
+     - CMOS, with a 100 kohm pull-down on chip
+     - high enables the power detector; low or open is normal operation
+   * - DET
+     - output
+     - DC, 0.7 to 1.1 V with TEST high, pulled to VSS with TEST low
+     - detector output into 1 Mohm and 10 pF, rising with the power at OUT
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - core, bias and detector supply, two bond wires
+   * - VDDO
+     - supply
+     - the same level as VDD
+     - return of the output pair's M4 side
+   * - VSS
+     - ground
+     - 0 V
+     - ground, four bond wires
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply, VDD and VDDO
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Source and load
+     - 50 ohm, each through a 100 pF DC block
+   * - Output bias
+     - 1 uH bias tee from the supply
+   * - Package, as characterised
+     - 1 nH bond wire with a Q of 20 at 1.2 GHz and an 80 fF pad on every pin,
+       four wires in parallel on VSS and two on VDD
+
+Every figure below is given at these corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - fast_hot
+     - ff
+     - 1.08 V
+     - 85 C
+     - wcs
+
+The crossings of these ranges that no corner above reaches are given in the
+crossings reference (``make crossings``).
+
+Characteristics
+---------------
+
+Unless a table says otherwise, figures come from one ``signoff run
+signoff/lna.toml`` on the project's sign-off machine, with lna_core as drawn and
+extracted (``make extract``) and lna_bias, lna_det and lna_decap as schematics.
+A figure marked model comes from the Verilog-A model fitted at the same corner
+by the model bench. The tables are written by doc/datasheet.py from that run.
+
+.. include:: datasheet_results.rst
+
+.. image:: lna_curves.png
+
+S21, S11 and the noise figure at the five corners on the extracted core, drawn
+by doc/plots.py from the same run.
+
+Linearity
+---------
+
+The input-referred 1 dB compression point and IIP3 come from the model, because
+a transistor-level two-tone run and power sweep is too long for every corner.
+The extracted core's own gain at -40, -27 and -20 dBm stands beside the model's
+sweep, so the model's large-signal accuracy can be read from the table.
+
+.. include:: linearity.rst
+
+The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm) is
+missed at slow, slow_cold and fast_hot on the extracted core, with a worst of
+-1.12 dB at slow_cold. Four design attempts are recorded in the design failures
+reference, "Compression at the top of the detector range". The tail current
+that would lower the compression does not fit within the 20 mW power row.
+
+Detector
+--------
+
+With TEST high, DET rises monotonically with the power of a 1.2 GHz tone at
+the input. The det_monotonic, det_slope and det_settling rows in the table
+above give its test range from -33 to -27 dBm. The transfer from -40 to -20
+dBm is drawn below from ``make detector``.
+
+.. image:: lna_detector.png
+
+With TEST low the detector draws at most the det_idle_current row's figure, and
+it adds at most the det_nf_cost row's figure to the noise figure.
+
+Stability
+---------
+
+The amplifier's two loops both pass node G, so a single probe at G gives the
+whole loop gain. The phase_margin and mu rows in the table above give its
+margins. The loop gain and phase at every corner are drawn below from the same
+run's loop bench.
+
+.. image:: lna_loop.png
+
+Mismatch
+--------
+
+The s21_mismatch row runs 40 fixed-seed mismatch samples at slow in CI. A run
+of 200 seeds at slow is made by ``make mismatch-long``.
+
+.. include:: mismatch_long.rst
+
+Model
+-----
+
+model/lna.va is a two-port written as its equations, compiled by OpenVAF. It
+holds:
+
+- an input admittance (capacitance, conductance and the input snubber), the
+  input device's gate capacitance to its source and to node A, and input noise
+  voltage e_n and current i_n,
+- the input device's transconductance gm1 with its body transconductance gmb1,
+  whose drain current reaches node A through two cascode poles and a zero,
+- node A (r_a, c_a) and the level shifter (r_ls, c_ls) to node G, with G's
+  capacitance and conductance,
+- the output and replica pairs as transconductances of one saturating cubic,
+  gm (v - v^3 / (3 v_sat^2)), held at its peak beyond v_sat,
+- the output resistance RO with the output capacitance and snubber,
+- the series loop, the replica current folded into S through a fold pole, with
+  RF and its bypass, and the shunt loop, the replica current into X returned to
+  IN through RD1 and its lead capacitor and to VG1 through RD2.
+
+The model bench (``signoff sim signoff/lna.toml model``) fits it at each corner
+from block simulations of that corner on the extracted core, never from the
+closed-loop S21 it is compared with:
+
+- the open-loop core with GSH and GPR apart, driven in turn at IN, GPR, OUT and
+  GSH, which gives the input stage, the pole at A, the pair, replica and fold
+  currents and the feedback networks,
+- a DC sweep of GPR, which gives the pair's third-order coefficient,
+- the feedback resistors and capacitors of lna_core, each simulated alone,
+- a .noise run of the core with its input shorted and open, which gives e_n
+  and i_n at 1.2 GHz.
+
+The fit covers 0.2 to 3 GHz. The bench then runs the model with package and
+board, compares its S21 at 1.2 GHz with the extracted core's at the same corner
+(model_agreement), reads its S11 (model_s11) and its IIP3 from a two-tone run at
+1.2 and 1.22 GHz with -30 dBm a tone (iip3). The model has no reverse path, so
+its S12 is zero, and it carries neither the detector nor the supply pins.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Made by
+   * - Schematic netlists
+     - circuits/
+     - hand-written SPICE
+   * - Core layout (GDS)
+     - build/layout/lna_core.gds
+     - ``make layout``
+   * - Extracted core
+     - build/extracted/lna_core_merged.spice
+     - ``make extract``
+   * - S-parameters, one Touchstone file a corner, 0.1 to 10 GHz
+     - build/touchstone/lna_CORNER.s2p
+     - ``make touchstone``
+   * - Behavioural model and its card at a corner
+     - model/lna.va, build/signoff/lna/spec/model/CORNER/model/model_card.spice
+     - the model bench
+
+.. image:: lna_core_layout.png
+
+The drawn core, 518.5 by 231.2 um, as layout/plot.py draws it.
+
+Open items
+----------
+
+Two items stay open, each after its recorded attempts:
+
+- compression, missed at slow, slow_cold and fast_hot, worst -1.12 dB at
+  slow_cold (four attempts),
+- the 4.2 dB noise-figure margin held before drawing, missed at ss with bcs
+  passives, 85 C and 1.08 V with 4.33 dB on the extracted core, where the
+  specification's 4.5 dB row holds (three attempts).
+
+The stretch rows are printed and gate nothing. IIP3 stays below its -8 dBm
+stretch at every corner.
