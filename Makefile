@@ -9,7 +9,15 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all benches test unit signoff crossings lock clean layout extract plot
+# views for integration run on three cores, because the machine is shared
+comma := ,
+VIEW_CORNERS := typical,slow,slow_cold,fast,fast_hot
+TOUCHSTONE_RUN := signoff sim signoff/lna.toml sp --corner $(VIEW_CORNERS) -j 3 --out build/touchstone/run
+MISMATCH_SAMPLES := 200
+MISMATCH_RUN := signoff sim signoff/lna.toml mismatch --corner slow --samples $(MISMATCH_SAMPLES) -j 3 --out build/mismatch_long
+DETECTOR_RUN := signoff sim signoff/lna.toml det_transfer --corner typical,slow,fast -j 3 --out build/detector
+
+.PHONY: all benches test unit signoff crossings lock clean layout extract plot touchstone mismatch-long detector
 
 all: benches
 
@@ -37,6 +45,27 @@ crossings: extract
 	python3 doc/crossings.py build/crossings/spec/values.csv \
 		"signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0" > doc/crossings.rst || exit 1; \
 	exit $$status
+
+# one Touchstone file a corner from the sp bench, 0.1 to 10 GHz in 50 ohm
+touchstone: extract
+	$(TOUCHSTONE_RUN); \
+	status=$$?; \
+	for corner in $(subst $(comma), ,$(VIEW_CORNERS)); do \
+		python3 -m measure.touchstone build/touchstone/run/spec/sp/$$corner/sp.dat build/touchstone/lna_$$corner.s2p || exit 1; \
+	done; \
+	exit $$status
+
+# 200 mismatch samples at slow, outside CI
+# a sample outside the row still writes the report, and the target then fails with the run
+mismatch-long: extract
+	$(MISMATCH_RUN); \
+	status=$$?; \
+	python3 doc/mismatch_long.py build/mismatch_long/spec/values.csv $(MISMATCH_SAMPLES) "$(MISMATCH_RUN)" || exit 1; \
+	exit $$status
+
+# detector transfer from -40 to -20 dBm, outside CI
+detector: extract
+	$(DETECTOR_RUN)
 
 # refresh the locked limits from the shared lock, when it is beside the project
 lock:

@@ -48,6 +48,26 @@ def det_figures(arguments):
     }
 
 
+def det_transfer_figures(arguments):
+    time, vectors = read_wrdata(data_file("det_transfer.dat"), ["det"])
+    levels = detector.step_levels(time, vectors["det"], arguments.first, arguments.hold, arguments.count)
+    figures = {
+        "monotonic": detector.is_monotonic(levels),
+        "slope_min_mv_db": detector.slope_min_mv_db(levels, arguments.step_db),
+    }
+    for index, level in enumerate(levels):
+        figures[level_name(arguments.start_dbm + index * arguments.step_db)] = level * 1e3
+    return figures
+
+
+def level_name(p_dbm):
+    """Figure name of DET at a whole number of dBm, det_m40dbm_mv for -40 dBm."""
+    if p_dbm != round(p_dbm):
+        raise ValueError(f"{p_dbm:g} dBm is not a whole number of dB")
+    sign = "m" if p_dbm < 0 else "p"
+    return f"det_{sign}{abs(round(p_dbm))}dbm_mv"
+
+
 def function_figures(arguments):
     time, vectors = read_wrdata(data_file("function.dat"), ["out"])
     stop = time[-1] if arguments.stop is None else arguments.stop
@@ -98,6 +118,14 @@ def parser():
     bench.add_argument("--hold", type=float, default=450e-9, help="time each level is held (s)")
     bench.add_argument("--count", type=int, default=7, help="number of levels")
     bench.set_defaults(measure=det_figures)
+
+    bench = benches.add_parser("det_transfer", help="det_transfer.dat: detector levels over a stepped tone")
+    bench.add_argument("--first", type=float, default=1.0e-6, help="start of the first level (s)")
+    bench.add_argument("--hold", type=float, default=450e-9, help="time each level is held (s)")
+    bench.add_argument("--count", type=int, required=True, help="number of levels")
+    bench.add_argument("--start-dbm", type=float, required=True, help="available source power of the first level (dBm)")
+    bench.add_argument("--step-db", type=float, required=True, help="rise of the source power at each step (dB)")
+    bench.set_defaults(measure=det_transfer_figures)
 
     bench = benches.add_parser("function", help="function.dat: tone at the load")
     bench.add_argument("--freq", type=float, default=1.2e9, help="tone frequency (Hz)")

@@ -147,6 +147,53 @@ def test_det_options(tmp_path, monkeypatch, capsys):
     assert out == ""
 
 
+def test_det_transfer(tmp_path, monkeypatch, capsys):
+    levels = 0.1 + 1e-3 * np.array([0, 1, 3, 6, 10, 15])
+    detector_file(tmp_path / "det_transfer.dat", levels, 40e-9, 1e-6, 450e-9)
+    options = ["--count", "6", "--start-dbm", "-40", "--step-db", "2"]
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_transfer", *options)
+    assert code == 0, err
+    printed = figures(out)
+    assert list(printed) == ["monotonic", "slope_min_mv_db"] + [f"det_m{level}dbm_mv" for level in (40, 38, 36, 34, 32, 30)]
+    assert printed["monotonic"] == 1
+    assert printed["slope_min_mv_db"] == pytest.approx(0.5, abs=1e-3)
+    assert printed["det_m40dbm_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert printed["det_m38dbm_mv"] == pytest.approx(101.0, abs=1e-3)
+    assert printed["det_m30dbm_mv"] == pytest.approx(115.0, abs=1e-3)
+
+
+def test_det_transfer_falling_and_signs(tmp_path, monkeypatch, capsys):
+    levels = [0.100, 0.106, 0.104]
+    detector_file(tmp_path / "det_transfer.dat", levels, 20e-9, 1e-6, 450e-9)
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_transfer", "--count", "3", "--start-dbm", "-2", "--step-db", "2")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["monotonic"] == 0
+    assert printed["slope_min_mv_db"] == pytest.approx(-1.0, abs=1e-3)
+    assert [name for name in printed if name.startswith("det_")] == ["det_m2dbm_mv", "det_p0dbm_mv", "det_p2dbm_mv"]
+    assert printed["det_p2dbm_mv"] == pytest.approx(104.0, abs=1e-3)
+
+
+def test_det_transfer_bad_input(tmp_path, monkeypatch, capsys):
+    options = ["--count", "3", "--start-dbm", "-40", "--step-db", "2"]
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_transfer", *options)
+    assert code != 0
+    assert out == ""
+    assert "det_transfer.dat" in err
+
+    detector_file(tmp_path / "det_transfer.dat", [0.100, 0.104, 0.108], 20e-9, 1e-6, 450e-9)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_transfer", "--count", "4", "--start-dbm", "-40", "--step-db", "2")
+    assert code != 0
+    assert out == ""
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_transfer", "--count", "3", "--start-dbm", "-40", "--step-db", "1.5")
+    assert code != 0
+    assert out == ""
+    assert "whole number" in err
+
+
 def test_function(tmp_path, monkeypatch, capsys):
     time = np.arange(0, 40e-9, 4e-12)
     amplitude = 10 ** (15 / 20) * emf_amplitude(-40) / 2

@@ -103,7 +103,38 @@ prints the loop gain at 1.7 GHz, 0.67 to 1.08 over the corners, far below the
 capacitor across RD1 and the bypass across RF, which doc/failures.rst
 describes. doc/design_review.rst sets the extracted figures beside the
 schematic ones, and doc/crossings.rst gives every row at the crossings of the
-specification's ranges.
+specification's ranges. doc/mismatch_long.rst gives a longer mismatch run of
+200 samples at slow.
+
+![Loop gain and phase at the five corners](doc/lna_loop.png)
+
+The loop gain and phase are drawn by doc/plots.py from the loop bench data of
+the same run.
+
+![DET against input power at typical, slow and fast](doc/lna_detector.png)
+
+The detector transfer comes from the det_transfer bench, which is the det bench
+with the 1.2 GHz tone stepped from -40 to -20 dBm in 2 dB steps, each level held
+450 ns. It was run once by `make detector` at typical, slow and fast. DET rises
+at every step at all three corners. Because the detector is square-law, its rise
+per dB grows with the power, and the least rise is that of the first step from
+-40 dBm (2.1, 1.5 and 2.2 mV/dB at typical, slow and fast). Above the test range
+DET leaves the 0.7 to 1.1 V of the pin table at typical and fast. No row uses the
+bench, so CI does not run it.
+
+| Input (dBm) | DET typical (mV) | DET slow (mV) | DET fast (mV) |
+|---|---|---|---|
+| -40 | 823.3 | 766.0 | 872.6 |
+| -38 | 827.6 | 768.9 | 877.0 |
+| -36 | 834.2 | 773.5 | 884.0 |
+| -34 | 844.6 | 780.6 | 894.9 |
+| -32 | 860.5 | 791.4 | 911.8 |
+| -30 | 884.5 | 807.6 | 937.5 |
+| -28 | 919.6 | 831.0 | 975.6 |
+| -26 | 968.2 | 862.8 | 1029.2 |
+| -24 | 1028.5 | 901.9 | 1098.9 |
+| -22 | 1091.7 | 943.6 | 1179.9 |
+| -20 | 1140.5 | 979.7 | 1250.3 |
 
 ## Layout of the core
 
@@ -184,6 +215,22 @@ script needs KLayout's Python module in the interpreter that PYTHON_EXE names.
 `make crossings` runs every bench once at the crossings of the specification's
 ranges and writes doc/crossings.rst, outside CI.
 
+Three more targets make views for integration, outside CI, each with one
+`signoff sim` call on three cores:
+
+| Target | Output | Run |
+|---|---|---|
+| `make touchstone` | build/touchstone/lna_CORNER.s2p at the five corners | sp bench |
+| `make mismatch-long` | doc/mismatch_long.rst and doc/lna_mismatch.png | 200 mismatch samples at slow |
+| `make detector` | build/detector/spec/det_transfer/CORNER at typical, slow and fast | det_transfer bench |
+
+The Touchstone files hold the sp bench's sweep, 0.1 to 10 GHz in 50 ohm, with
+the reference planes at the board's ports, so the pads, bond wires, DC blocks
+and bias tee are inside them. measure/touchstone.py converts each sp.dat.
+doc/plots.py draws doc/lna_curves.png and doc/lna_loop.png from the bench
+folders of a signoff run (`--spec`, build/signoff/lna/spec by default) and
+doc/lna_detector.png from those of `make detector` (`--detector`).
+
 `signoff` is the project's sign-off tool and must be installed on the PATH.
 Its last line is the verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
@@ -200,3 +247,4 @@ ngspice, signoff and the IHP SG13G2 PDK are present, and runs `make test`.
 - doc/design_review.rst: the review findings, their fixes and what covers them.
 - doc/failures.rst: each design failure met so far, its cause and fix.
 - doc/crossings.rst: every bench at the crossings of the specification's ranges, written by `make crossings`.
+- doc/mismatch_long.rst: 200 mismatch samples at slow, written by `make mismatch-long`.
