@@ -56,12 +56,13 @@ linearity: extract
 		"signoff sim signoff/lna.toml model linearity --corner $(CORNERS) --out build/linearity" > doc/linearity.rst || exit 1; \
 	exit $$status
 
-# the datasheet's tables from the last signoff run of signoff/lna.toml, with the
-# branch currents of the schematic at typical
+# the datasheet's tables and curves from the last signoff run of
+# signoff/lna.toml and the last `make detector`, with the branch currents of the
+# schematic at typical
 datasheet:
 	signoff sim signoff/lna.toml branches --corner typical --schematic --out build/branches
-	python3 doc/datasheet.py build/signoff/lna build/branches "signoff run signoff/lna.toml" \
-		"signoff sim signoff/lna.toml branches --corner typical --schematic" > doc/datasheet_results.rst
+	python3 doc/datasheet.py build/signoff/lna build/branches build/detector "signoff run signoff/lna.toml" \
+		"signoff sim signoff/lna.toml branches --corner typical --schematic" "$(DETECTOR_RUN)" > doc/datasheet_results.rst
 	python3 doc/plots.py --spec build/signoff/lna/spec --detector build/detector/spec
 
 # one Touchstone file a corner from the sp bench, 0.1 to 10 GHz in 50 ohm

@@ -42,7 +42,8 @@ Pins
      - high enables the power detector; low or open is normal operation
    * - DET
      - output
-     - DC, 0.7 to 1.1 V with TEST high, pulled to VSS with TEST low
+     - DC with TEST high, 0.77 to 1.25 V from -40 to -20 dBm at the input over
+       typical, slow and fast; pulled to VSS with TEST low
      - detector output into 1 Mohm and 10 pF, rising with the power at OUT
    * - VDD
      - supply
@@ -132,15 +133,12 @@ by the model bench. The tables are written by doc/datasheet.py from that run.
 S21, S11 and the noise figure at the five corners on the extracted core, drawn
 by doc/plots.py from the same run.
 
-Linearity
----------
+.. include:: linearity.rst
 
 The input-referred 1 dB compression point and IIP3 come from the model, because
 a transistor-level two-tone run and power sweep is too long for every corner.
 The extracted core's own gain at -40, -27 and -20 dBm stands beside the model's
 sweep, so the model's large-signal accuracy can be read from the table.
-
-.. include:: linearity.rst
 
 The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm) is
 missed at slow, slow_cold and fast_hot on the extracted core, with a worst of
@@ -154,7 +152,9 @@ Detector
 With TEST high, DET rises monotonically with the power of a 1.2 GHz tone at
 the input. The det_monotonic, det_slope and det_settling rows in the table
 above give its test range from -33 to -27 dBm. The transfer from -40 to -20
-dBm is drawn below from ``make detector``.
+dBm, tabulated under Detector transfer above, is drawn below from ``make
+detector``. Because the detector is square-law, its rise per dB grows with the
+power, so the least rise is that of the first step from -40 dBm.
 
 .. image:: lna_detector.png
 
@@ -171,13 +171,10 @@ run's loop bench.
 
 .. image:: lna_loop.png
 
-Mismatch
---------
-
-The s21_mismatch row runs 40 fixed-seed mismatch samples at slow in CI. A run
-of 200 seeds at slow is made by ``make mismatch-long``.
-
 .. include:: mismatch_long.rst
+
+The s21_mismatch row itself runs 40 fixed-seed mismatch samples at slow in
+every sign-off, and the first 40 samples of the long run repeat them.
 
 Model
 -----

@@ -286,6 +286,18 @@ transistors and 0.936 in the model, which had no conductance at GSH. These
 left the error at 0.12 to 0.35 dB. Weighting the port transfers (the G return,
 the IN and OUT currents) three times the inner nodes took it to 0.01 to 0.20
 dB, and fitting over 0.2 to 3 GHz instead of 0.1 to 4 GHz, where the residual
-below 200 MHz had pulled the parameters, to 0.02 to 0.07 dB, with the loop
+below 200 MHz had pulled the parameters, to 0.01 to 0.07 dB, with the loop
 phase at 1.2 GHz within 1.1 degrees of the transistors'. The figures come from runs of
 the model bench's decks at each corner on the extracted core.
+
+Model fit under the RD2 fault
+-----------------------------
+With RD2 returned to VSS, M1 is cut off and the open-loop responses hold almost
+no forward gain, so at fast_hot the fit drove parameters far enough that the
+model's nodal matrix became singular, and the model bench stopped without a
+figure. The fault entry on model_s11 then reported no item going from pass to
+fail. Each fitted parameter is now bounded within 1e4 of its starting value, a
+singular trial point is refused with a large residual, and a fit that runs out
+of evaluations still leaves a model whose figures are judged. Under the fault
+the model's S11 at 1.2 GHz reads -3.3 to -4.4 dB at slow, slow_cold, fast and
+fast_hot in runs of the model bench on the faulted extraction.

@@ -71,6 +71,11 @@ FIT_BAND = (0.2e9, 3e9)
 
 LINEAR_V_SAT = 10.0
 
+# each fitted parameter stays within this factor of its starting value, and a
+# trial point whose nodal matrix is singular (a node left floating) is refused
+PARAMETER_RANGE = 1e4
+SINGULAR_RESIDUAL = 1e6
+
 # small, so the resistors' voltage coefficients do not enter
 TEST_VOLTS = 0.01
 
@@ -293,7 +298,10 @@ def fit_open_loop(frequency, runs, passives, band=FIT_BAND, refined=()):
         return parameters
 
     def residual(x):
-        model = open_loop(unpack(x), frequency[mask])
+        try:
+            model = open_loop(unpack(x), frequency[mask])
+        except np.linalg.LinAlgError:
+            return np.full(residual.size, SINGULAR_RESIDUAL)
         parts = []
         for run, quantities in MATCHED.items():
             for q in quantities:
@@ -302,9 +310,13 @@ def fit_open_loop(frequency, runs, passives, band=FIT_BAND, refined=()):
                 parts.append(error.imag)
         return np.concatenate(parts)
 
-    result = least_squares(residual, start, method="trf", x_scale=1.0, max_nfev=4000)
-    if not result.success:
-        raise RuntimeError(f"open-loop fit did not converge: {result.message}")
+    residual.size = 2 * mask.sum() * sum(len(quantities) for quantities in MATCHED.values())
+    bounds = (start - math.log(PARAMETER_RANGE), start + math.log(PARAMETER_RANGE))
+    result = least_squares(residual, start, method="trf", bounds=bounds, x_scale=1.0, max_nfev=4000)
+    # running out of evaluations still leaves a model, whose figures are then
+    # judged; any other failure leaves none
+    if result.status < 0:
+        raise RuntimeError(f"open-loop fit failed: {result.message}")
     parameters = unpack(result.x)
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
     return parameters, rms
