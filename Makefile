@@ -91,15 +91,19 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # drawn core, its extraction with each device's fingers merged, and its picture
+# the kit's PCell library writes and deletes a fixed file in the temporary
+# folder as it loads, so each tree gets its own to let two builds run at once
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
 
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core -D merged=
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 plot: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build

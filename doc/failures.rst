@@ -301,3 +301,12 @@ singular trial point is refused with a large residual, and a fit that runs out
 of evaluations still leaves a model whose figures are judged. Under the fault
 the model's S11 at 1.2 GHz reads -3.3 to -4.4 dB at slow, slow_cold, fast and
 fast_hot in runs of the model bench on the faulted extraction.
+
+Two layout builds at once
+-------------------------
+With the RD2 fault planted twice (on spec:s21 and on model_s11), the sign-off
+built both faulted trees at the same time, and one layout script stopped while
+the kit's PCell library loaded: the library writes a preprocessed module under
+a fixed name in the temporary folder and deletes it after import, so the other
+build had already removed it. ``make layout`` now gives each tree its own
+temporary folder (build/tmp).
