@@ -1,6 +1,5 @@
 """Write doc/datasheet_results.rst from a signoff run and the branches run."""
 import csv
-import re
 import sys
 import tomllib
 from collections import OrderedDict
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 from measure import sparams, supply  # noqa: E402
 from plots import detector_levels  # noqa: E402
+from rst import printed, table  # noqa: E402
 from measure.window import band_mask  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
@@ -51,25 +51,6 @@ MODEL_FIGURES = ["s21_model_db", "s21_transistor_db", "s21_err_db", "loop_phase_
 
 CAP_SPACING = 3.0
 DEVICE_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim")
-
-
-def table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return lines
-
-
-def printed(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise ValueError(f"{path} prints no figure")
-    return figures
 
 
 def specs():

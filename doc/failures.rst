@@ -287,7 +287,7 @@ left the error at 0.12 to 0.35 dB. Weighting the port transfers (the G return,
 the IN and OUT currents) three times the inner nodes took it to 0.01 to 0.20
 dB, and fitting over 0.2 to 3 GHz instead of 0.1 to 4 GHz, where the residual
 below 200 MHz had pulled the parameters, to 0.01 to 0.07 dB, with the loop
-phase at 1.2 GHz within 1.1 degrees of the transistors'. The figures come from runs of
+phase at 1.2 GHz within 1 degree of the transistors'. The figures come from runs of
 the model bench's decks at each corner on the extracted core.
 
 Model fit under the RD2 fault

@@ -4,7 +4,6 @@ The run folder holds the model bench (header, fitted card and compiled model a
 corner) and the linearity bench (transistor gains at -40, -27 and -20 dBm). The
 model is driven again here over input power, one tone and two.
 """
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,25 +17,18 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import model_bench  # noqa: E402
 from measure import tone  # noqa: E402
 from measure.post import gain_db  # noqa: E402
+from rst import printed, table  # noqa: E402
 
 CORNERS = ["typical", "slow", "slow_cold", "fast", "fast_hot"]
 SWEEP_DBM = list(range(-45, -9))
 IIP3_DBM = [-40, -35, -30, -25]
 TRANSISTOR_LEVELS = [40, 27, 20]
 WINDOW = model_bench.TONE_WINDOW
-
-
-def printed(log):
-    figures = {}
-    for line in Path(log).read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def model_sweep(run, corner, jobs):
@@ -67,14 +59,6 @@ def transistor_gains(run, corner):
     if missing:
         raise ValueError(f"linearity bench at {corner} printed no gain at -{missing[0]} dBm")
     return {level: figures[f"gain_{level}_db"] for level in TRANSISTOR_LEVELS}
-
-
-def table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return lines
 
 
 def main(run, command, jobs=4):
