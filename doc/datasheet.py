@@ -1,8 +1,10 @@
 """Write doc/datasheet_results.rst from a signoff run and the branches run."""
 import csv
+import json
 import sys
 import tomllib
 from collections import OrderedDict
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -109,7 +111,10 @@ def rows_table(values_path):
         where, value = worst(spec, found)
         if "sample" in where:
             where = f"{where.split(' sample')[0]}, {len(found)} samples"
-        status = "met" if holds(spec, value) else "missed"
+        if "min" not in spec and "max" not in spec:
+            status = "measured"
+        else:
+            status = "met" if holds(spec, value) else "missed"
         if spec.get("stretch"):
             status += " (stretch)"
         body.append([name, limit_text(spec), f"{value:.4g}", spec.get("unit", ""), where, source(spec), status])
@@ -225,6 +230,8 @@ def main(run, branches, detector, command, branches_command, detector_command):
             values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
     core_area = next(iter(values["core_area"].values()))
 
+    report = json.loads((run / "report.json").read_text())
+    made = datetime.fromtimestamp((run / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
     agreement, parameters = model_tables(run)
     text = [
         "..",
@@ -234,8 +241,8 @@ def main(run, branches, detector, command, branches_command, detector_command):
         "Every row",
         "---------",
         "",
-        f"Each row's worst figure over the corners of ``{command}``, with the corner",
-        "that gave it. The transistor rows ran on lna_core as drawn and extracted with",
+        f"Each row's worst figure over the corners of ``{command}`` (signoff",
+        f"{report['version']}, run on {made}, verdict {report['verdict']}), with the corner that gave it. The transistor rows ran on lna_core as drawn and extracted with",
         "lna_bias, lna_det and lna_decap as schematics; the model rows ran the Verilog-A",
         "model fitted at the same corner.",
         "",

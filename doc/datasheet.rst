@@ -128,6 +128,11 @@ by the model bench. The tables are written by doc/datasheet.py from that run.
 
 .. include:: datasheet_results.rst
 
+The output is a current into the load, not a matched source: RO (555 ohm)
+and the output pair set an output reflection near -2 dB (the S22 table above),
+so the gain holds its figure only into the 50 ohm load named in the operating
+conditions.
+
 .. image:: lna_curves.png
 
 S21, S11 and the noise figure at the five corners on the extracted core, drawn
@@ -212,7 +217,10 @@ The fit covers 0.2 to 3 GHz. The bench then runs the model with package and
 board, compares its S21 at 1.2 GHz with the extracted core's at the same corner
 (model_agreement), reads its S11 (model_s11) and its IIP3 from a two-tone run at
 1.2 and 1.22 GHz with -30 dBm a tone (iip3). The model has no reverse path, so
-its S12 is zero, and it carries neither the detector nor the supply pins.
+its S12 is zero, and it carries neither the detector nor the supply pins. Its
+two noise sources are uncorrelated. With a 50 ohm source its noise figure at
+1.2 GHz (nf_model_db in the model table) reads 0.02 to 0.09 dB below the
+extracted core's at the same corner, from the noise bench of the same run.
 
 Views
 -----

@@ -27,13 +27,15 @@ detector behind the TEST pin serves production test.
 | IN | input | RF; DC of about 0.45 to 0.6 V set on chip, so the source couples through a DC block (100 pF on the bench) | amplifier input, matched to 50 ohm from 0.4 to 1.7 GHz |
 | OUT | output | RF current; DC from the board supply through a bias tee, coupled to the load through a DC block | amplifier output into 50 ohm |
 | TEST | input | CMOS, VSS or VDD, with a 100 kohm pull-down on chip | high enables the power detector for production test; low or open is normal operation |
-| DET | output | DC, 0.7 to 1.1 V with TEST high, pulled to VSS with TEST low; drives 1 Mohm and 10 pF | detector output, rising with the power at OUT |
+| DET | output | DC with TEST high, 0.77 to 1.25 V from -40 to -20 dBm at the input over typical, slow and fast; pulled to VSS with TEST low; drives 1 Mohm and 10 pF | detector output, rising with the power at OUT |
 | VDD | supply | 1.08 to 1.32 V | core, bias and detector supply, two bond wires |
 | VDDO | supply | the same level as VDD | return of the output pair's M4 side, kept apart from VDD |
 | VSS | ground | 0 V | ground, four bond wires |
 
 The IP has no clocked logic. TEST is a static pin buffered by two transistor
-inverters inside lna_det.
+inverters inside lna_det, so there is no RTL, no OpenROAD flow and no logic
+fault, and signoff reports its logic, Liberty and arc checks as not applicable
+with the reason the configuration gives.
 
 ## Blocks
 
@@ -54,17 +56,30 @@ benches/package.spice and benches/board.spice.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/lna.toml` with lna_core as
+Every figure below is from one `signoff run signoff/lna.toml` (signoff 1.6c, run
+on 2026-12-23 on this tree's circuits and benches) with lna_core as
 drawn and extracted (build/extracted/lna_core_merged.spice) and the bias,
 detector and decoupling blocks as schematics, at the four locked corners and
 the project's fifth: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs),
 slow_cold (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and fast_hot
 (ff, 1.08 V, 85 C, wcs). The rows marked fast temp=85 vdd=1.08 are the
 project's own at ff with bcs passives. Mismatch is 40 fixed-seed samples at
-slow. The table is printed by doc/results.py from that run's values. The run
-ended in SIGNOFF OPEN: model_agreement waits on the model, and compression
-misses at slow, slow_cold and fast_hot, both on signoff/pending. The stretch
-row core_area is the drawn core's bounding box.
+slow. The rows model_agreement, iip3 and model_s11 come from the Verilog-A
+model, fitted at each corner by the model bench. The table is printed by
+doc/results.py from that run's values.
+
+The run ended in SIGNOFF OPEN with one row open: compression misses at slow,
+slow_cold and fast_hot (worst -1.12 dB at slow_cold). It is on signoff/pending
+with four recorded attempts (doc/attempts/), out of reach within the 20 mW power
+row. The stretch row iip3 is printed and missed (the model reads -12.8 to
+-20.4 dBm against -8 dBm); the stretch row core_area is the drawn core's
+bounding box. All three planted faults were caught: rd2_to_vss on s21,
+rd2_to_vss_model on the model's model_s11 (-3.3 to -4.4 dB), and
+startup_gate_vss on startup. signoff/lna_core.toml signs the drawn core off on
+its own with DRC, LVS, core_balance and the replica fault. signoff/pending also
+holds the project's own item margin_nf_ss_bcs_hot: the 4.2 dB noise-figure
+margin held before drawing is missed at one crossing (4.33 dB extracted, three
+recorded attempts), where the specification's 4.5 dB row holds.
 
 | Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -82,10 +97,11 @@ row core_area is the drawn core's bounding box.
 | det_settling | at most 200 | ns | 122.1 | 147.1 | 147.1 | 98.84 | 145.5 |
 | function_typical | at least 10 | dB | 16.31 |  |  |  |  |
 | function | at least 10 | dB | 16.31 | 14.84 | 16.04 | 16.62 | 14.85 |
-| model_agreement | at most 0.5 | dB | not measured |  |  |  |  |
-| iip3 | at least -8 | dBm | not measured |  |  |  |  |
+| model_agreement | at most 0.5 | dB | 0.01664 | 0.05142 | 0.07456 | 0.01721 | 0.01258 |
+| iip3 | at least -8 | dBm | -14.26 | -14 | -20.4 | -14.01 | -12.85 |
 | det_nf_cost | at most 0.2 | dB | 0.002403 | 0.003663 | 0.002125 | 0.001736 | 0.003929 |
 | core_area | no limit | um2 |  |  |  |  | 1.199e+05 (the bounding box of lna_core) |
+| model_s11 | at most -8 | dB | -14.77 | -20.64 | -16.33 | -13.96 | -23.23 |
 | s21_fast_hot | at least 10 | dB |  |  |  |  | 15.04 (fast temp=85 vdd=1.08) |
 | s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.4771 (fast temp=85 vdd=1.08) |
 | s11_fast_hot | at most -8 | dB |  |  |  |  | -27.22 (fast temp=85 vdd=1.08) |
@@ -97,44 +113,29 @@ row core_area is the drawn core's bounding box.
 
 ![S21, S11 and noise figure at the five corners](doc/lna_curves.png)
 
-The curves are drawn by doc/plots.py from the same run. The loop bench also
-prints the loop gain at 1.7 GHz, 0.67 to 1.08 over the corners, far below the
-2.5 first budgeted. The match at the top of the band comes from the lead
-capacitor across RD1 and the bypass across RF, which doc/failures.rst
-describes. doc/design_review.rst sets the extracted figures beside the
-schematic ones, and doc/crossings.rst gives every row at the crossings of the
-specification's ranges. doc/mismatch_long.rst gives a longer mismatch run of
-200 samples at slow.
+The curves are drawn by doc/plots.py from the same run, as are the loop gain
+and phase below.
 
 ![Loop gain and phase at the five corners](doc/lna_loop.png)
 
-The loop gain and phase are drawn by doc/plots.py from the loop bench data of
-the same run.
+doc/datasheet.rst is the reference manual for an integrator: every row with its
+worst figure, corner and source, output match and isolation, start-up, branch
+currents, area, linearity from the model against the extracted core, the
+detector transfer from -40 to -20 dBm and the model's parameters.
 
-![DET against input power at typical, slow and fast](doc/lna_detector.png)
+## Model
 
-The detector transfer comes from the det_transfer bench, which is the det bench
-with the 1.2 GHz tone stepped from -40 to -20 dBm in 2 dB steps, each level held
-450 ns. It was run once by `make detector` at typical, slow and fast. DET rises
-at every step at all three corners. Because the detector is square-law, its rise
-per dB grows with the power, and the least rise is that of the first step from
--40 dBm (2.1, 1.5 and 2.2 mV/dB at typical, slow and fast). Above the test range
-DET leaves the 0.7 to 1.1 V of the pin table at typical and fast. No row uses the
-bench, so CI does not run it.
-
-| Input (dBm) | DET typical (mV) | DET slow (mV) | DET fast (mV) |
-|---|---|---|---|
-| -40 | 823.3 | 766.0 | 872.6 |
-| -38 | 827.6 | 768.9 | 877.0 |
-| -36 | 834.2 | 773.5 | 884.0 |
-| -34 | 844.6 | 780.6 | 894.9 |
-| -32 | 860.5 | 791.4 | 911.8 |
-| -30 | 884.5 | 807.6 | 937.5 |
-| -28 | 919.6 | 831.0 | 975.6 |
-| -26 | 968.2 | 862.8 | 1029.2 |
-| -24 | 1028.5 | 901.9 | 1098.9 |
-| -22 | 1091.7 | 943.6 | 1179.9 |
-| -20 | 1140.5 | 979.7 | 1250.3 |
+model/lna.va is a two-port written as its equations and compiled by OpenVAF: the
+input admittance and noise, the input device with its body effect and cascode
+poles, node A and the level shifter to G, the output and replica pairs as one
+saturating cubic, the output network, and both feedback loops closed through
+G. The model bench (benches/model_bench.py, bench model) fits it at each corner
+with model/fit.py from block simulations of that corner on the extracted core:
+the open-loop core with GSH and GPR apart, a DC sweep of the pair, the feedback
+resistors and capacitors alone, and a .noise run. It never reads the
+closed-loop S21 it is compared with. The planted RD2 fault is entered twice,
+once on spec:s21 and once on the model's model_s11, so the circuit fault also
+moves a figure of the model.
 
 ## Layout of the core
 
@@ -215,14 +216,15 @@ script needs KLayout's Python module in the interpreter that PYTHON_EXE names.
 `make crossings` runs every bench once at the crossings of the specification's
 ranges and writes doc/crossings.rst, outside CI.
 
-Three more targets make views for integration, outside CI, each with one
-`signoff sim` call on three cores:
+More targets make views and records for integration, outside CI:
 
 | Target | Output | Run |
 |---|---|---|
-| `make touchstone` | build/touchstone/lna_CORNER.s2p at the five corners | sp bench |
-| `make mismatch-long` | doc/mismatch_long.rst and doc/lna_mismatch.png | 200 mismatch samples at slow |
-| `make detector` | build/detector/spec/det_transfer/CORNER at typical, slow and fast | det_transfer bench |
+| `make touchstone` | build/touchstone/lna_CORNER.s2p at the five corners | sp bench, three cores |
+| `make mismatch-long` | doc/mismatch_long.rst and doc/lna_mismatch.png | 200 mismatch samples at slow, three cores |
+| `make detector` | build/detector/spec/det_transfer/CORNER at typical, slow and fast | det_transfer bench, three cores |
+| `make linearity` | doc/linearity.rst and doc/lna_linearity.png | model and linearity benches at the five corners, then the model's power and two-tone sweeps |
+| `make datasheet` | doc/datasheet_results.rst and the curves | the last signoff run, the last `make detector`, and the branches bench on the schematic |
 
 The Touchstone files hold the sp bench's sweep, 0.1 to 10 GHz in 50 ohm, with
 the reference planes at the board's ports, so the pads, bond wires, DC blocks
@@ -238,12 +240,16 @@ on the list in signoff/pending, which .ci/run prints. signoff/lna.limits.toml is
 an exact copy of the locked limits; `make lock` refreshes it where the shared
 lock sits beside the project.
 
-The measurement code in measure/ is Python with numpy, scipy and scikit-rf.
-.ci/run installs those packages with pytest and matplotlib, checks that
-ngspice, signoff and the IHP SG13G2 PDK are present, and runs `make test`.
+The measurement code in measure/ and the model's fit are Python with numpy,
+scipy and scikit-rf. .ci/run installs those packages with pytest and
+matplotlib, checks that ngspice, OpenVAF, signoff and the IHP SG13G2 PDK are
+present, and runs `make test`.
 
 ## Documents
 
+- doc/datasheet.rst: the reference manual for an integrator, with doc/datasheet_results.rst written by `make datasheet`.
+- doc/linearity.rst: the model's compression and IIP3 against the extracted core, written by `make linearity`.
+- doc/attempts/: the recorded attempts behind each item left on signoff/pending.
 - doc/design_review.rst: the review findings, their fixes and what covers them.
 - doc/failures.rst: each design failure met so far, its cause and fix.
 - doc/crossings.rst: every bench at the crossings of the specification's ranges, written by `make crossings`.
