@@ -247,6 +247,39 @@ Views
      - model/lna.va, build/signoff/lna/spec/model/CORNER/model/model_card.spice
      - the model bench
 
+``make touchstone`` was run on 2026-12-23 on the extracted core. It wrote five
+files of 81 points from 0.1 to 10 GHz, with the reference planes at the
+board's ports, so the pads, bond wires, DC blocks and bias tee are inside them.
+Read back with scikit-rf they give the sp bench's own figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 1.2 GHz (dB)
+     - S21 least in band (dB)
+     - S11 greatest in band (dB)
+   * - typical
+     - 16.35
+     - 16.02
+     - -14.93
+   * - slow
+     - 14.91
+     - 14.12
+     - -16.89
+   * - slow_cold
+     - 16.12
+     - 15.41
+     - -13.41
+   * - fast
+     - 16.66
+     - 16.33
+     - -14.06
+   * - fast_hot
+     - 14.92
+     - 13.93
+     - -23.51
+
 .. image:: lna_core_layout.png
 
 The drawn core, 518.5 by 231.2 um, as layout/plot.py draws it.
