@@ -71,31 +71,32 @@ def block_runs(folder, header, netlist):
     simulate(folder / "passives", "model passives run", f"{header}\n" + fit.passive_deck(schematic))
 
 
-def model_sp(folder, header, card, osdi):
+def model_run(folder, title, deck, card, osdi):
+    """One run of the compiled model with its card beside the deck."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_card.spice").write_text(card)
-    simulate(folder, "model sp run", f"{header}\n" + body("model_sp.spice"), [osdi])
+    simulate(folder, title, deck, [osdi])
+
+
+def model_sp(folder, header, card, osdi):
+    model_run(folder, "model sp run", f"{header}\n" + body("model_sp.spice"), card, osdi)
     return sparams.load_network(folder / "model_sp_1g2.dat")
 
 
 def model_nf(folder, header, card, osdi, at=1.2e9):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_card.spice").write_text(card)
-    simulate(folder, "model noise-figure run", f"{header}\n" + body("model_nf.spice"), [osdi])
+    model_run(folder, "model noise-figure run", f"{header}\n" + body("model_nf.spice"), card, osdi)
     frequency, vectors = read_wrdata(folder / "model_nf.dat", ["inoise"])
     return float(np.interp(at, frequency, noise.noise_figure_db(vectors["inoise"])))
 
 
 def model_tone(folder, header, card, osdi, tone_dbm, second_tone=1):
     """The model's output with one or two tones of tone_dbm each."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_card.spice").write_text(card)
     deck = body("model_tone.spice")
     default = ".param tone_dbm=-30 second_tone=1\n"
     if default not in deck:
         raise ValueError("the tone deck has no default tone parameters to replace")
     deck = deck.replace(default, f".param tone_dbm={tone_dbm} second_tone={second_tone}\n")
-    simulate(folder, "model tone run", f"{header}\n{deck}", [osdi])
+    model_run(folder, "model tone run", f"{header}\n{deck}", card, osdi)
     time, vectors = read_wrdata(folder / "tone.dat", ["out"])
     return time, vectors["out"]
 

@@ -1,7 +1,6 @@
 """Parameters of model/lna.va from the model bench's block simulations."""
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -62,10 +61,9 @@ RUNS = ("in", "gpr", "out", "gsh")
 QUANTITIES = ("i_in", "i_out", "i_gpr", "v_s", "v_x", "v_a", "v_gsh")
 NODES = ("in", "s", "x", "a", "gsh", "gpr", "out", "vg1")
 
-# the ports each open-loop run holds at a known AC voltage, and the node it
-# drives with a unit voltage or, for gsh, a unit current
-HELD = {"in": ("in", "gpr", "out"), "gpr": ("in", "gpr", "out"), "out": ("in", "gpr", "out"), "gsh": ("in", "gpr", "out")}
-DRIVEN = {"in": "in", "gpr": "gpr", "out": "out", "gsh": "gsh"}
+# each open-loop run holds IN, GPR and OUT at known AC voltages and drives the
+# node it is named after, with a unit voltage or, at GSH, a unit current
+HELD = ("in", "gpr", "out")
 
 FIT_BAND = (0.2e9, 3e9)
 
@@ -121,14 +119,14 @@ def passive_deck(schematic_text):
 
 
 def passive_values(frequency, currents_ac, currents_dc):
-    """Resistance from the 1 V DC current, capacitance from the AC susceptance at the lowest frequency."""
+    """Resistance from the DC current at TEST_VOLTS, capacitance from the AC susceptance at the lowest frequency."""
     values = {}
     omega = 2 * math.pi * frequency[0]
     for name in PASSIVES:
         if name.startswith("r_"):
             current = -currents_dc[name]
             if not current > 0:
-                raise ValueError(f"{name} draws no current at 1 V")
+                raise ValueError(f"{name} draws no current at {TEST_VOLTS} V")
             values[name] = TEST_VOLTS / current
         else:
             admittance = -currents_ac[name][0]
@@ -230,7 +228,7 @@ def open_loop(parameters, frequency):
     """Model responses in each open-loop run, named as the bench's vectors."""
     nodes, y = admittance(parameters, frequency, joined=False)
     index = {name: k for k, name in enumerate(nodes)}
-    held = [index[name] for name in ("in", "gpr", "out")]
+    held = [index[name] for name in HELD]
     free = [k for k in range(len(nodes)) if k not in held]
     responses = {}
     for run in RUNS:
@@ -239,7 +237,7 @@ def open_loop(parameters, frequency):
         if run == "gsh":
             injected[:, index["gsh"]] = 1
         else:
-            v[:, index[DRIVEN[run]]] = 1
+            v[:, index[run]] = 1
         rhs = injected[:, free] - np.einsum("fij,fj->fi", y[:, free][:, :, held], v[:, held])
         v[:, free] = np.linalg.solve(y[:, free][:, :, free], rhs[..., None])[..., 0]
         current = np.einsum("fij,fj->fi", y, v)
@@ -281,12 +279,12 @@ MATCHED = {
 WEIGHT = {"v_gsh": 3.0, "i_in": 3.0, "i_out": 3.0, "i_gpr": 3.0}
 
 
-def fit_open_loop(frequency, runs, passives, band=FIT_BAND, refined=()):
+def fit_open_loop(frequency, runs, passives, band=FIT_BAND):
     mask = (frequency >= band[0]) & (frequency <= band[1])
     if mask.sum() < 8:
         raise ValueError("fewer than 8 frequencies inside the fit band")
-    names = list(FITTED) + list(refined)
-    start = np.log([FITTED[name] if name in FITTED else passives[name] for name in names])
+    names = list(FITTED)
+    start = np.log([FITTED[name] for name in names])
     scales = {(run, q): np.sqrt(np.mean(np.abs(runs[run][q][mask]) ** 2)) / WEIGHT.get(q, 1.0) for run in MATCHED for q in MATCHED[run]}
     for key, scale in scales.items():
         if not scale > 0:
