@@ -7,11 +7,12 @@ vsupplyo vddo 0 {vdd}
 vtest test 0 0
 rmeter det 0 1meg
 
-* the four blocks of lna_top with the G join opened
+* the blocks of lna_top with the G join opened
 xcore in out vdd vddo 0 vbn vbp vcas vref vg1 gsh gpr lna_core
 xbias vdd 0 vbn vbp vcas vref vg1 lna_bias
-xdet out test det vdd 0 vbn lna_det
+xdet out test_gate det vdd 0 vbn lna_det
 xdecap vdd 0 lna_decap
+xesd in out test det test_gate vdd 0 lna_esd
 
 * drives
 * a 1 kH choke closes G at DC only and 1 F couplers pass the drives at AC

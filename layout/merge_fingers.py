@@ -2,7 +2,7 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUM = ("w", "ad", "as", "pd", "ps")
+SIDES = ("ad", "as", "pd", "ps")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -12,13 +12,6 @@ def value(text, number):
     if not match:
         raise ValueError(f"line {number}: '{text}' is not a number")
     return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
-
-
-def spice(number):
-    for suffix, scale in (("u", 1e-6), ("p", 1e-12)):
-        if scale * 1e-3 <= abs(number) < scale * 1e3:
-            return f"{number / scale:.6g}{suffix}"
-    return f"{number:.6g}"
 
 
 def device(line, number):
@@ -37,7 +30,13 @@ def device(line, number):
 
 
 def merge(lines):
-    """Merge the finger devices of each MOS; return the netlist, MOS count before and after."""
+    """Merge identical finger devices of each MOS; return the netlist, MOS count before and after.
+
+    Fingers are identical when they share model, gate, bulk and every
+    parameter, with the same net, junction area and perimeter on each side in
+    either orientation. Each group is written as its first finger's line with
+    m set to the group's count, which keeps every finger's own gate fringe.
+    """
     out, groups = [], {}
     before = 0
     for number, raw in enumerate(lines, 1):
@@ -49,50 +48,30 @@ def merge(lines):
             raise ValueError(f"line {number}: unexpected element '{line}'")
         name, nodes, params = device(line, number)
         if line[0] in "Xx" and nodes[-1] in MOS_MODELS:
-            if len(nodes) != 5 or not all(k in params for k in SUM + ("l",)):
+            if len(nodes) != 5 or not all(k in params for k in SIDES + ("w", "l")):
                 raise ValueError(f"line {number}: MOS without four nodes, w, l, ad, as, pd and ps")
+            if "m" in params:
+                raise ValueError(f"line {number}: finger device already carries m")
             drain, gate, source, bulk, model = nodes
             before += 1
-            rest = tuple(sorted((k, v) for k, v in params.items() if k not in SUM + ("l", "ng")))
-            key = (model, gate, frozenset((drain, source)), bulk, value(params["l"], number), rest)
+            sides = sorted([(drain, value(params["ad"], number), value(params["pd"], number)),
+                            (source, value(params["as"], number), value(params["ps"], number))])
+            rest = tuple(sorted((k, value(v, number) if NUMBER.match(v) else v)
+                                for k, v in params.items() if k not in SIDES))
+            key = (model, gate, bulk, tuple(sides), rest)
             if key not in groups:
-                groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
-                               "model": model, "l": params["l"], "rest": rest, "ng": 0, "w": 0.0,
-                               "pd": 0.0, "ps": 0.0, "area": {}, "same": [0.0, 0.0]}
+                groups[key] = {"line": line, "count": 0}
                 out.append(key)
-            group = groups[key]
-            group["ng"] += int(value(params.get("ng", "1"), number))
-            group["w"] += value(params["w"], number)
-            ad, as_ = value(params["ad"], number), value(params["as"], number)
-            pd, ps = value(params["pd"], number), value(params["ps"], number)
-            if drain == source:
-                group["same"][0] += ad
-                group["same"][1] += as_
-                group["pd"] += pd
-                group["ps"] += ps
-            else:
-                group["area"][drain] = group["area"].get(drain, 0.0) + ad
-                group["area"][source] = group["area"].get(source, 0.0) + as_
-                group["pd" if drain == group["drain"] else "ps"] += pd
-                group["ps" if drain == group["drain"] else "pd"] += ps
+            groups[key]["count"] += 1
             continue
         out.append(line)
 
     text = []
     for item in out:
-        if not isinstance(item, tuple):
-            text.append(item)
-            continue
-        group = groups[item]
-        if group["drain"] == group["source"]:
-            ad, as_ = group["same"]
+        if isinstance(item, tuple):
+            text.append(f"{groups[item]['line']} m={groups[item]['count']}")
         else:
-            ad, as_ = group["area"][group["drain"]], group["area"][group["source"]]
-        params = [f"w={spice(group['w'])}", f"l={group['l']}", f"ng={group['ng']}", f"ad={spice(ad)}",
-                  f"as={spice(as_)}", f"pd={spice(group['pd'])}", f"ps={spice(group['ps'])}"]
-        params += [f"{k}={v}" for k, v in group["rest"]]
-        text.append(" ".join([group["name"], group["drain"], group["gate"], group["source"], group["bulk"],
-                              group["model"]] + params))
+            text.append(item)
     return text, before, len(groups)
 
 

@@ -32,6 +32,8 @@ def loop_figures(arguments):
     frequency, vectors = read_wrdata(data_file("loop.dat"), ["loop_gain"])
     return {
         "pm_deg": loop.phase_margin_deg(frequency, vectors["loop_gain"]),
+        "loop_gain_0g4": loop.gain_at(frequency, vectors["loop_gain"], 0.4e9),
+        "loop_gain_1g2": loop.gain_at(frequency, vectors["loop_gain"], 1.2e9),
         "loop_gain_1g7": loop.gain_at(frequency, vectors["loop_gain"], 1.7e9),
     }
 
