@@ -10,6 +10,12 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+# project venv, first on the PATH of every recipe
+# The PATH is exported because signoff starts each bench's post and command
+# with the caller's PATH, and they need the venv's packages too.
+VENV := build/venv
+export PATH := $(abspath $(VENV)/bin):$(PATH)
+
 # views for integration run on three cores, because the machine is shared
 comma := ,
 VIEW_CORNERS := $(CORNERS)
@@ -18,21 +24,32 @@ MISMATCH_SAMPLES := 200
 MISMATCH_RUN := signoff sim signoff/lna.toml mismatch --corner slow --samples $(MISMATCH_SAMPLES) -j 3 --out build/mismatch_long
 DETECTOR_RUN := signoff sim signoff/lna.toml det_transfer --corner typical,slow,fast -j 3 --out build/detector
 
-.PHONY: all benches test unit signoff crossings linearity datasheet lock clean layout extract plot touchstone mismatch-long detector
+.PHONY: all benches venv test unit signoff crossings linearity datasheet lock clean layout extract plot touchstone mismatch-long detector
 
 all: benches
 
 # typical-corner figures of every deck on the extracted core, in one parallel run
-benches: extract
+benches: venv extract
 	signoff sim signoff/lna.toml $(BENCHES) --corner $(CORNER) -j $(JOBS)
+
+# venv from requirements.txt, rebuilt when that file changes
+# The old venv is removed first, because python3 on the PATH would otherwise be
+# its own interpreter.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: unit signoff
 
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
 # every configuration, after the core's layout and its merged extraction
-signoff: extract
+signoff: venv extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -40,7 +57,7 @@ signoff: extract
 
 # every bench once at the crossings of the specification's ranges, outside CI
 # a missed row still writes the report, and the target then fails with the run
-crossings: extract
+crossings: venv extract
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings; \
 	status=$$?; \
 	python3 doc/crossings.py build/crossings/spec/values.csv \
@@ -49,7 +66,7 @@ crossings: extract
 
 # the model's sweep over input power against the extracted core at -40, -27 and
 # -20 dBm, at every corner, outside CI
-linearity: extract
+linearity: venv extract
 	signoff sim signoff/lna.toml model linearity --corner $(CORNERS) -j $(JOBS) --out build/linearity; \
 	status=$$?; \
 	python3 doc/linearity.py build/linearity \
@@ -59,14 +76,14 @@ linearity: extract
 # the datasheet's tables and curves from the last signoff run of
 # signoff/lna.toml and the last `make detector`, with the branch currents of the
 # schematic at typical
-datasheet:
+datasheet: venv
 	signoff sim signoff/lna.toml branches --corner typical --schematic --out build/branches
 	python3 doc/datasheet.py build/signoff/lna build/branches build/detector "signoff run signoff/lna.toml" \
 		"signoff sim signoff/lna.toml branches --corner typical --schematic" "$(DETECTOR_RUN)" > doc/datasheet_results.rst
 	python3 doc/plots.py --spec build/signoff/lna/spec --detector build/detector/spec
 
 # one Touchstone file a corner from the sp bench, 0.1 to 10 GHz in 50 ohm
-touchstone: extract
+touchstone: venv extract
 	$(TOUCHSTONE_RUN); \
 	status=$$?; \
 	for corner in $(subst $(comma), ,$(VIEW_CORNERS)); do \
@@ -76,14 +93,14 @@ touchstone: extract
 
 # 200 mismatch samples at slow, outside CI
 # a sample outside the row still writes the report, and the target then fails with the run
-mismatch-long: extract
+mismatch-long: venv extract
 	$(MISMATCH_RUN); \
 	status=$$?; \
 	python3 doc/mismatch_long.py build/mismatch_long/spec/values.csv $(MISMATCH_SAMPLES) "$(MISMATCH_RUN)" || exit 1; \
 	exit $$status
 
 # detector transfer from -40 to -20 dBm, outside CI
-detector: extract
+detector: venv extract
 	$(DETECTOR_RUN)
 
 # refresh the locked limits from the shared lock, when it is beside the project
@@ -97,7 +114,7 @@ layout:
 	mkdir -p build/tmp
 	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
 
-extract: layout
+extract: venv layout
 	signoff extract signoff/lna_core.toml lna_core -D merged=
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 

@@ -208,11 +208,24 @@ Two commands do the whole set-up and check:
     make          # runs every bench once at the typical corner
     make test     # unit tests, then signoff run on every configuration in signoff/
 
+The measurement code in measure/, the model's fit and the document generators
+are Python with numpy, scipy, scikit-rf and matplotlib, and the unit tests use
+pytest. requirements.txt pins their versions. Before the first step that runs
+Python or signoff, make builds a virtual environment in build/venv with
+`python3 -m venv` and installs requirements.txt into it, and it builds the
+environment again whenever requirements.txt changes. The Makefile puts
+build/venv/bin first on the PATH of every recipe, so the post and command of
+each bench that signoff starts run in the same interpreter. The two commands
+above therefore do the whole set-up on a machine that has python3 with its
+venv module (Debian's python3-venv) and the tools that .ci/run checks for.
+`make clean` removes the environment with the rest of build/.
+
 `make` draws and extracts the core first and then runs every bench at the
 typical corner in one parallel `signoff sim` call (`make CORNER=slow` for
 another corner). `make layout` draws the core, `make extract` extracts it and
 merges its fingers, and `make plot` draws doc/lna_core_layout.png. The layout
-script needs KLayout's Python module in the interpreter that PYTHON_EXE names.
+scripts run outside build/venv in the interpreter that PYTHON_EXE names, which
+must have KLayout's Python module.
 `make crossings` runs every bench once at the crossings of the specification's
 ranges and writes doc/crossings.rst, outside CI.
 
@@ -240,10 +253,10 @@ on the list in signoff/pending, which .ci/run prints. signoff/lna.limits.toml is
 an exact copy of the locked limits; `make lock` refreshes it where the shared
 lock sits beside the project.
 
-The measurement code in measure/ and the model's fit are Python with numpy,
-scipy and scikit-rf. .ci/run installs those packages with pytest and
-matplotlib, checks that ngspice, OpenVAF, signoff and the IHP SG13G2 PDK are
-present, and runs `make test`.
+.ci/run checks that ngspice, OpenVAF, signoff, make, python3 and the IHP
+SG13G2 PDK are present and that PYTHON_EXE has KLayout's module. It installs
+Debian's python3-venv where python3 has no ensurepip, prints signoff/pending
+and runs `make test`.
 
 ## Documents
 
