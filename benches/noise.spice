@@ -38,8 +38,8 @@ vtest2 test_board2 0 0
 
 * start the bias cores from their working state; a bare operating point can
 * land a mismatch sample on a false solution far outside the supplies
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
-.nodeset v(xdut2.xbias.nbias)=0.45 v(xdut2.xbias.pmos_gate)=0.55
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(xdut.g)=0.8 v(in)=0.55
+.nodeset v(xdut2.xbias.nbias)=0.45 v(xdut2.xbias.pmos_gate)=0.55 v(xdut2.g)=0.8 v(in2)=0.55
 
 .control
 set num_threads=1

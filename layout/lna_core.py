@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # mos: total width um, length um, fingers
 M1 = (800, 0.13, 160)
 M2 = (100, 0.13, 20)
-M9 = (160, 0.26, 40)
+M9 = (184, 0.26, 46)
 M13 = (64, 0.26, 16)
 MBD = (32, 0.26, 8)
 MBN = (5, 0.5, 1)
@@ -33,7 +33,7 @@ M12D = (6, 0.26, 1)
 # rppd: width um, length um
 RF = (100, 1.4)
 RA = (2, 7)
-RS9 = (11, 0.79)
+RS9 = (12.6, 0.79)
 RLS = (1, 7.8)
 RS10 = (9, 0.81)
 RS12 = (5, 1.03)
@@ -43,7 +43,7 @@ RD_UNIT = (1, 3.1)
 RD1_UNITS = 4
 RD2_UNITS = 5
 RO = (2, 4)
-RSN = (4.6, 0.5)
+RSN = (2.5, 0.5)
 RISN = (2, 0.9)
 
 # cap_cmim: width um, length um
@@ -53,8 +53,8 @@ CRF3 = (71, 71)
 CRF4 = (71, 71)
 CLS = (31.6, 31.6)
 C12F = (30, 30)
-CD1 = (12.8, 12.8)
-CSN = (22, 22)
+CD1 = (13.6, 13.6)
+CSN = (11, 11)
 CISN = (8, 8)
 CREF = (60, 60)
 CG1A = (71, 71)
