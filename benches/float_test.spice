@@ -27,7 +27,7 @@ let det_mv = 1000*v(det_board)
 let test_mv = 1000*v(test)
 echo "det_mv = $&det_mv"
 echo "test_mv = $&test_mv"
-sp dec 40 1e8 1e10
+sp lin 199 1e8 1e10
 set wr_singlescale
 set wr_vecnames
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2

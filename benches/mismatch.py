@@ -21,13 +21,19 @@ def nominal(header):
     return text
 
 
+def replace_sweep(body, sweep):
+    """The deck body with the sweep of its one sp analysis (dec, oct or lin) replaced by sweep."""
+    pattern = r"^([ \t]*\.?sp[ \t]+)(dec|oct|lin)[ \t].*$"
+    body, count = re.subn(pattern, lambda match: match.group(1) + sweep, body, flags=re.M | re.I)
+    if count != 1:
+        raise ValueError(f"the deck has {count} sp analyses, expected exactly one to replace")
+    return body
+
+
 def sp_body():
     """The sp bench, swept around 1.2 GHz only, with project paths made absolute."""
     lines = (ROOT / "benches" / "sp.spice").read_text().splitlines()[1:]
-    body = "\n".join(lines)
-    body, count = re.subn(r"^sp dec .*$", "sp lin 3 1.1e9 1.3e9", body, flags=re.M)
-    if count != 1:
-        raise ValueError("the sp bench has no single sp sweep to replace")
+    body = replace_sweep("\n".join(lines), "lin 3 1.1e9 1.3e9")
     return re.sub(r"^\.include (circuits|benches)/", rf".include {ROOT}/\1/", body, flags=re.M)
 
 

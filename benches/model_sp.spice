@@ -25,7 +25,7 @@ vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-sp dec 40 1e8 1e10
+sp lin 199 1e8 1e10
 set wr_singlescale
 set wr_vecnames
 wrdata model_sp.dat S_1_1 S_2_1 S_1_2 S_2_2

@@ -31,13 +31,18 @@ def series(scale, *values):
 
 
 def band_mask(frequency, f_lo, f_hi):
-    """Points from f_lo to f_hi, edges included; the data must reach both edges."""
+    """Points from f_lo to f_hi, edges included; the data must hold a point at each edge."""
     frequency = np.asarray(frequency, dtype=float)
     if not f_lo < f_hi:
         raise ValueError(f"empty band {f_lo:g} to {f_hi:g} Hz")
     margin = EDGE_TOLERANCE * max(abs(f_lo), abs(f_hi))
     if len(frequency) == 0 or frequency.min() > f_lo + margin or frequency.max() < f_hi - margin:
         raise ValueError(f"data does not cover {f_lo:g} to {f_hi:g} Hz")
+
+    # a figure taken between the points nearest the edges misses the edges themselves
+    for name, edge in (("lower", f_lo), ("upper", f_hi)):
+        if not np.any(np.abs(frequency - edge) <= margin):
+            raise ValueError(f"data has no point at the {name} band edge, {edge:g} Hz")
 
     mask = (frequency >= f_lo - margin) & (frequency <= f_hi + margin)
     if np.count_nonzero(mask) < 2:

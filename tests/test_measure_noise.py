@@ -71,6 +71,13 @@ def test_band_not_covered():
         band_max_nf_db([0.5e9, 1.0e9, 1.7e9], density([2, 2, 2]))
 
 
+def test_band_without_edge_points():
+    with pytest.raises(ValueError, match="lower band edge"):
+        band_max_nf_db([0.3e9, 0.45e9, 1.0e9, 1.7e9, 1.8e9], density([2] * 5))
+    with pytest.raises(ValueError, match="upper band edge"):
+        det_cost_db([0.3e9, 0.4e9, 1.0e9, 1.65e9, 1.8e9], density([2] * 5), density([2] * 5))
+
+
 def test_complex_density():
     with pytest.raises(ValueError, match="complex"):
         noise_figure_db(np.array([1e-9 + 1e-10j]))

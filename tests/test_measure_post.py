@@ -70,6 +70,17 @@ def test_garbled_subprocess(tmp_path):
     assert "line 41" in result.stderr
 
 
+def test_sp_without_band_edge_subprocess(tmp_path):
+    lines = (CASES / "shunt_c_sp.dat").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(" 1.70000000e+09")]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "sp.dat").write_text("\n".join(kept) + "\n")
+    result = run(tmp_path, "sp")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no point at the upper band edge, 1.7e+09 Hz" in result.stderr
+
+
 def test_missing_file_subprocess(tmp_path):
     result = run(tmp_path, "det")
     assert result.returncode != 0

@@ -81,9 +81,37 @@ def test_band_edges_included():
 
 
 def test_band_too_few_points():
+    # both edges of a band narrower than the tolerance fall on one point
     net = network([0.4e9, 1.0e9, 1.7e9], 0.1, 2.0, 0.0, 0.0)
     with pytest.raises(ValueError, match="fewer than 2"):
-        band_figures(net, 0.5e9, 1.5e9)
+        band_figures(net, 1.0e9, 1.0e9 * (1 + 1e-7))
+
+
+def test_band_without_edge_points():
+    net = network([0.4e9, 1.0e9, 1.7e9], 0.1, 2.0, 0.0, 0.0)
+    with pytest.raises(ValueError, match="lower band edge"):
+        band_figures(net, 0.5e9, 1.7e9)
+    with pytest.raises(ValueError, match="upper band edge"):
+        band_figures(net, 0.4e9, 1.5e9)
+
+
+def test_decade_sweep_refused():
+    # the shunt capacitor on the sp benches' former grid, sp dec 40 1e8 1e10
+    frequency = 1e8 * 10 ** (np.arange(81) / 40)
+    s11, s21 = shunt_c(frequency)
+    net = network(frequency, s11, s21, s21, s11)
+    with pytest.raises(ValueError, match="band edge"):
+        band_figures(net)
+    assert mu_min(net) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_former_attenuator_sweep_refused():
+    # the attenuator case as it was once swept, sp lin 5 0.2e9 1.8e9
+    net = load_network(CASES / "attenuator_sp.dat")
+    former = net[np.isin(np.round(net.f), [0.2e9, 0.6e9, 1.0e9, 1.4e9, 1.8e9])]
+    assert len(former.f) == 5
+    with pytest.raises(ValueError, match="lower band edge"):
+        band_figures(former)
 
 
 def test_band_not_covered():
@@ -102,6 +130,15 @@ def test_mu_series_resistor():
     r = 30.0 / Z0
     net = network([0.1e9, 10e9], r / (r + 2), 2 / (r + 2), 2 / (r + 2), r / (r + 2))
     assert mu_min(net) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_mu_needs_both_ends():
+    net = network([0.05e9, 0.15e9, 1e9, 10e9], 0.3, 5.0, 0.0, 0.5)
+    with pytest.raises(ValueError, match="lower band edge"):
+        mu_min(net)
+    net = network([0.1e9, 1e9, 9.95e9, 10.5e9], 0.3, 5.0, 0.0, 0.5)
+    with pytest.raises(ValueError, match="upper band edge"):
+        mu_min(net)
 
 
 def test_mu_least_in_both_orders():

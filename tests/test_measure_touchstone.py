@@ -37,7 +37,7 @@ def test_amplifier_round_trip(tmp_path):
 
 def test_attenuator_from_simulator(tmp_path):
     net = skrf.Network(str(write_touchstone(CASES / "attenuator_sp.dat", tmp_path / "pad.s2p")))
-    assert len(net.f) == 5
+    assert len(net.f) == 17
     np.testing.assert_allclose(20 * np.log10(np.abs(net.s[:, 1, 0])), -6.0206, atol=1e-4)
     np.testing.assert_allclose(20 * np.log10(np.abs(net.s[:, 0, 1])), -6.0206, atol=1e-4)
     assert np.all(np.abs(net.s[:, 0, 0]) < 1e-6)

@@ -22,7 +22,7 @@ rl n2 0 50 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-sp lin 5 0.2e9 1.8e9
+sp lin 17 0.2e9 1.8e9
 wrdata attenuator_sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 noise v(n2) vs lin 3 0.4e9 1.7e9
 setplot noise1
