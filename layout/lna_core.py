@@ -278,6 +278,7 @@ def res(row, size, nets, turned=False):
         row.down(lower, center, y + pins[0])
     row.height = max(row.height, pins[-1] + 0.15)
     row.x = x + width + 1.4
+    return cell.dbbox().moved(grid(x), grid(y))
 
 
 def interleave(counts):
@@ -331,17 +332,16 @@ while row.x < x_rf + RF[0]:
 y = row.finish() + 1.0
 
 # rd1 and rd2 from one row of unit bars, dummies at the ends, then the small resistors
-# RLS stands between the risers of A and GSH, and CD1 lies over the unit bars
+# RLS stands between the risers of A and GSH, and CD1 stands north of the unit bars
 row = Row(y, ["VSS", "IN", "VG1", "a", "src9", "src10", "src12", "src12d", "VDDO", "snub"],
           ["VSS", "x", "GSH", "VDD", "OUT"])
 row.x = (RISERS["a"] + RISERS["GSH"] - RLS[0]) / 2
 res(row, RLS, ("GSH", "a"))
-rd_x0 = row.x
-res(row, RD_UNIT, ("VSS", "VSS"))
+rd_bars = [("dummy", res(row, RD_UNIT, ("VSS", "VSS")))]
 for unit in share("RD2", "RD1", (RD2_UNITS, RD1_UNITS)):
-    res(row, RD_UNIT, ("x", "IN" if unit == "RD1" else "VG1"))
-res(row, RD_UNIT, ("VSS", "VSS"))
-rd_x1, rd_y = row.x - 1.4, row.y
+    rd_bars.append((unit, res(row, RD_UNIT, ("x", "IN" if unit == "RD1" else "VG1"))))
+rd_bars.append(("dummy", res(row, RD_UNIT, ("VSS", "VSS"))))
+rd_box = rd_bars[0][1] + rd_bars[-1][1]
 res(row, RS9, ("VDD", "src9"))
 res(row, RS10, ("VDD", "src10"))
 res(row, RS12, ("VDD", "src12"))
@@ -417,14 +417,14 @@ tap(row, "ptap1", "VSS")
 y_top = row.finish()
 
 # loop capacitors among the devices
-# CLS fills the free corner west of M1 and M2, CD1 lies over the RD unit bars.
+# CLS fills the free corner west of M1 and M2, CD1 stands north of the RD unit bars.
 # The bottom plate reaches its net's riser on Metal5, the top plate on TopMetal2.
 riser_points = {net: [] for net in RISERS}
 
 
 def plate(size, x, y, upper, lower, y_upper, y_lower):
     width, length = size
-    pcell("cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
+    cell = pcell("cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
     if lower:
         xr = RISERS[lower]
         if x <= xr <= x + width:
@@ -439,11 +439,24 @@ def plate(size, x, y, upper, lower, y_upper, y_lower):
     rect("TopMetal2", x + width - 8.0, y_upper - 1.2, xr + 1.2, y_upper + 1.2)
     stack(xr - 1.2, y_upper - 1.2, xr + 1.2, y_upper + 1.2, "Metal4", "TopMetal2")
     riser_points[upper].append(y_upper)
+    return cell.dbbox().moved(grid(x), grid(y))
 
 
 plate(CLS, 2.0, BAND_TOP + 2.0, "GSH", "a", BAND_TOP + 2.0 + CLS[1] - 4.0, BAND_TOP + 6.0)
-x_cd1 = (rd_x0 + rd_x1) / 2 - CD1[0] / 2 - 2.0
-plate(CD1, x_cd1, rd_y - 4.0, "x", "IN", rd_y - 4.0 + CD1[1] / 2, rd_y - 6.6)
+
+# CD1 is kept off the RD bars, because the metal above a bar shifts its value.
+# Its bottom plate keeps 2 um from the bar heads, and TopMetal1 space to the
+# stack on the riser of X sets how far east it stands.
+x_cd1, y_cd1 = RISERS["x"] - 3.0 - CD1[0], rd_box.top + 2.6
+cd1 = plate(CD1, x_cd1, y_cd1, "x", "IN", y_cd1 + CD1[1] / 2, y_cd1 + 1.0)
+offset = cd1.center() - rd_box.center()
+print(f"CD1 centre from the RD array centre: {offset.x:+.2f} um east, {offset.y:+.2f} um north")
+cover = {}
+for name in ("RD1", "RD2"):
+    bars = [bar for unit, bar in rd_bars if unit == name]
+    cover[name] = sum((bar & cd1).area() for bar in bars) / sum(bar.area() for bar in bars)
+print(f"CD1 over the RD bars: {100 * cover['RD1']:.1f}% of RD1, {100 * cover['RD2']:.1f}% of RD2")
+assert abs(cover["RD1"] - cover["RD2"]) < 1e-3
 
 # input snubber west of the riser of IN
 # RISN's VSS end stacks up into the ground band, its other end into CISN's bottom plate.

@@ -36,6 +36,14 @@ def test_core_drawn_and_rf_path_printed(tmp_path):
     assert png.stat().st_size < 150_000
 
 
+def test_cd1_covers_rd1_and_rd2_alike(tmp_path):
+    result = run("lna_core.py", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    rd1, rd2 = map(float, re.search(r"CD1 over the RD bars: ([\d.]+)% of RD1, ([\d.]+)% of RD2",
+                                    result.stdout).groups())
+    assert rd1 == rd2
+
+
 def test_core_without_kit_fails(tmp_path):
     assert run("lna_core.py", cwd=tmp_path, kit=False).returncode != 0
     assert not (tmp_path / "build/layout/lna_core.gds").exists()

@@ -154,10 +154,15 @@ The loop nets (IN, A, GSH, X, T3, T5 and GPR) never enter the trunk channel.
 Their tracks end at a short Metal4 riser of their own inside the device rows,
 and their tracks keep extra space from the neighbouring ones. Their devices are
 placed by the risers. RLS stands between the risers of A and GSH, with M9 and
-M13 above it and CLS in the free corner west of M1. CD1 lies over the RD unit
-bars, between the risers of IN and X, and M12 stands on the riser of X. CISN
-stands west of the riser of IN, just above the ground band. RISN lies between
-its bottom plate and the band, which its VSS end joins through a via stack.
+M13 above it and CLS in the free corner west of M1. CD1 stands north of the RD
+unit bars, between the risers of IN and X, with its bottom plate 2 um clear of
+the bar heads. The metal above a bar shifts its value, so CD1 is kept off every
+bar to avoid an offset between RD1 and RD2. The layout script prints the offset
+of CD1's centre from the array's centre and its overlap of the RD1 and RD2 bars,
+and stops if the two overlaps differ in proportion. M12 stands on the riser of
+X. CISN stands west of the riser of IN, just above the ground band. RISN lies
+between its bottom plate and the band, which its VSS end joins through a via
+stack.
 
 M3 to M6 are one row of 15-finger units mirrored about its centre, with M3 and
 M4 taking four units each, M5 and M6 two each, and a dummy at each end. The
@@ -180,9 +185,9 @@ on it. Several of the larger remaining pairs join the terminals of one device
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| IN | 71 |
+| IN | 72 |
 | a | 62 |
-| x | 65 |
+| x | 64 |
 | GSH | 29 |
 | GPR | 40 |
 | t5 | 89 |
