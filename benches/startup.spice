@@ -17,6 +17,10 @@ xpackage in_board out_board vdd_board vddo_board 0 test_board det_board in out v
 xboard source load in_board out_board tee det_board board
 xdut in out test det vdd vddo vss lna_top
 
+* the forced start solves its operating point at the full supply, where the
+* bias core has a second, zero-current solution; this starts it from the working one
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4

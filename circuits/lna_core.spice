@@ -63,7 +63,7 @@ XRD2B x VG1 VSS rppd w=1u l=3.1u  ; unit
 XRD2C x VG1 VSS rppd w=1u l=3.1u  ; unit
 XRD2D x VG1 VSS rppd w=1u l=3.1u  ; unit
 XRD2E x VG1 VSS rppd w=1u l=3.1u  ; unit
-XCD1 x IN cap_cmim w=13.6u l=13.6u  ; 0.28 pF lead across RD1, holds S11 at slow_cold
+XCD1 x IN cap_cmim w=13.8u l=13.8u  ; 0.29 pF lead across RD1, holds S11 at slow_cold
 
 * output
 XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band
@@ -72,7 +72,7 @@ XRO OUT VDDO VSS rppd w=2u l=4u  ; 555 ohm bounds S22 in band
 * the shared ground wires couple OUT back to IN above 5 GHz, so a series
 * resistor and capacitor load OUT only there to keep mu above 1 up to 10 GHz
 XRSN OUT snub VSS rppd w=2.5u l=0.5u  ; 80 ohm at the kit's shortest drawn bar, damps without loading the band
-XCSN snub VDDO cap_cmim w=11u l=11u  ; 0.18 pF, damps the output near 6 GHz; a larger one takes the top of the band from the load
+XCSN snub VDDO cap_cmim w=10u l=10u  ; 0.15 pF, damps the output near 6 GHz; a larger one takes the top of the band from the load
 
 * input snubber
 * the input pad, its wire and M1's gate ring near 8 GHz, where the shared ground
