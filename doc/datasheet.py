@@ -132,6 +132,15 @@ def port_table(run):
     return body
 
 
+def loop_table(run):
+    body = [["Corner", "At 0.4 GHz", "At 1.2 GHz", "At 1.7 GHz", "Phase margin (deg)"]]
+    for corner in CORNERS:
+        figures = printed(run / "spec" / "loop" / corner / "post.log")
+        body.append([corner] + [f"{figures[name]:.2f}" for name in ("loop_gain_0g4", "loop_gain_1g2", "loop_gain_1g7")]
+                    + [f"{figures['pm_deg']:.1f}"])
+    return body
+
+
 def startup_table(run):
     body = [["Corner", "Supply current settled within 2 % (us after the ramp starts)"]]
     for corner in CORNERS:
@@ -255,6 +264,10 @@ def main(run, branches, detector, command, branches_command, detector_command):
     text += ["", "Output match and reverse isolation", "----------------------------------", "",
              "Greatest S22 and S12 from 0.4 to 1.7 GHz on the extracted core, from the same run's sp bench.", ""]
     text += table(port_table(run))
+    text += ["", "Loop gain", "---------", "",
+             "Magnitude of the return ratio at node G, which both loops pass, from the same",
+             "run's loop bench.", ""]
+    text += table(loop_table(run))
     text += ["", "Start-up", "--------", "",
              "Time for the supply current to settle within 2 % of its final value after a",
              "1 us supply ramp from zero, from the same run's startup bench.", ""]

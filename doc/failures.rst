@@ -310,3 +310,33 @@ the kit's PCell library loaded: the library writes a preprocessed module under
 a fixed name in the temporary folder and deletes it after import, so the other
 build had already removed it. ``make layout`` now gives each tree its own
 temporary folder (build/tmp).
+
+Gate fringe dropped by the finger count
+---------------------------------------
+The merged extraction and the schematic wrote each MOS with ng, and the kit's
+model divides the gate's outer fringe capacitance by ng, so both carried one
+finger's fringe where Magic's finger devices carry their own: about 1.2 pF over
+the core. On Magic's own netlist S21 flatness read 1.89 dB at slow and 2.47 dB
+at fast_hot, past the 1.5 dB limit, where the merged netlist had read 0.99 and
+1.40 dB. layout/merge_fingers.py now merges only identical fingers and writes
+each group as one finger with m, and the schematic writes every device of the
+core as its drawn finger with m, so both simulate as Magic's netlist does. The
+core was then re-closed on that netlist.
+
+Output snubber loading the band
+-------------------------------
+With the fringe in place, S21 at 1.7 GHz fell 2.6 dB below its value at 0.4 GHz
+at fast_hot. The output snubber (0.73 pF with 44 ohm from OUT to VDDO) was
+172 ohm at 1.7 GHz beside the 50 ohm load and took about 1.5 dB of the top of
+the band from it, and 10 % more capacitance at the wcs corners added to that.
+It is now 0.15 pF with 80 ohm, which still holds mu above 1.09 to 10 GHz
+because the larger resistor damps the 6 GHz resonance as well.
+
+Operating point with the pin diodes
+-----------------------------------
+With the ESD diodes at the pins, the noise deck, which holds two amplifiers,
+found no operating point at slow_cold, and the startup deck's forced start
+found none at slow_cold with the start-up device disabled, so the planted
+start-up fault read as an error rather than a failure. Both decks now set
+nodes of the bias core (and the noise deck G and IN) to their working levels
+before the operating point.
