@@ -48,40 +48,40 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - ss_high_hot
    * - s21
      - at least 10
-     - 14.21
-     - 16.03
-     - 15.3
-     - 15.46
+     - 13.65
+     - 15.64
+     - 15.23
+     - 15.94
    * - s21_flatness
      - at most 1.5
-     - 0.2849
-     - 0.4366
-     - 0.649
-     - 0.7279
+     - 0.4134
+     - 0.7075
+     - 0.5929
+     - 0.5226
    * - s11
      - at most -8
-     - -19.24
-     - -18.74
-     - -15.51
-     - -12.87
+     - -10.94
+     - -12.31
+     - -16.2
+     - -18.15
    * - nf
      - at most 4.5
-     - 4.329
-     - 2.941
-     - 2.905
-     - 3.712
+     - 4.471
+     - 3.099
+     - 3.241
+     - 3.912
    * - phase_margin
      - at least 55
-     - 139.3
-     - 104.9
-     - 89.48
-     - 89.05
+     - 149.9
+     - 117.4
+     - 100
+     - 93.22
    * - mu
      - at least 1
-     - 1.187
-     - 1.049
-     - 1.19
-     - 1.191
+     - 1.154
+     - 1.088
+     - 1.165
+     - 1.174
    * - startup
      - at least 0.9, at most 1.1
      - 1
@@ -96,40 +96,40 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 1
    * - det_slope
      - at least 2
-     - 4.09
-     - 7.488
-     - 10.66
-     - 9.68
+     - 3.713
+     - 7.193
+     - 10.44
+     - 10.55
    * - det_settling
      - at most 200
-     - 102.1
-     - 101.3
-     - 143
-     - 144.7
+     - 102.9
+     - 100.5
+     - 141.3
+     - 143.9
    * - function
      - at least 10
-     - 14.44
-     - 16.38
-     - 15.81
-     - 16.01
+     - 14.01
+     - 16.25
+     - 15.75
+     - 16.42
    * - compression
      - at least -0.5, at most 0.5
-     - -0.534 (missed)
-     - -0.7776 (missed)
-     - -0.6156 (missed)
-     - -0.378
+     - -0.5348 (missed)
+     - -0.8248 (missed)
+     - -0.6606 (missed)
+     - -0.4017
    * - test_toggle
      - at least -0.1, at most 0.1
-     - -0.002443
-     - -0.002923
-     - -0.003595
-     - -0.002278
+     - -0.0005874
+     - -0.001492
+     - -0.00274
+     - -0.003466
    * - test_toggle_det
      - at most 10
-     - 1.596
-     - 1.181
-     - 1.231
-     - 1.617
+     - 1.643
+     - 1.222
+     - 1.281
+     - 1.675
    * - vg1_buffer_overshoot
      - at most 13
      - 0
@@ -144,16 +144,16 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 0.002976
    * - s21_test_floating
      - at least 10
-     - 14.21
-     - 16.03
-     - 15.3
-     - 15.46
+     - 13.65
+     - 15.64
+     - 15.23
+     - 15.94
    * - det_test_floating
      - at most 10
-     - 1.599
-     - 1.182
-     - 1.235
-     - 1.622
+     - 1.645
+     - 1.224
+     - 1.285
+     - 1.68
 
 Design margins
 --------------
@@ -173,27 +173,27 @@ core.
      - ss_high_hot
    * - nf
      - at most 4.2
-     - 4.329 (missed)
-     - 2.941
-     - 2.905
-     - 3.712
+     - 4.471 (missed)
+     - 3.099
+     - 3.241
+     - 3.912
    * - s21_flatness
      - at most 1.2
-     - 0.2849
-     - 0.4366
-     - 0.649
-     - 0.7279
+     - 0.4134
+     - 0.7075
+     - 0.5929
+     - 0.5226
    * - s11
      - at most -9.5
-     - -19.24
-     - -18.74
-     - -15.51
-     - -12.87
+     - -10.94
+     - -12.31
+     - -16.2
+     - -18.15
 
 Misses
 ------
 
-- compression at ss_bcs_hot: -0.534
-- compression at ss_bcs_cold: -0.7776
-- compression at ff_wcs_cold: -0.6156
-- nf margin at ss_bcs_hot: 4.329
+- compression at ss_bcs_hot: -0.5348
+- compression at ss_bcs_cold: -0.8248
+- compression at ff_wcs_cold: -0.6606
+- nf margin at ss_bcs_hot: 4.471

@@ -7,9 +7,13 @@ dual-loop power-to-current amplifier. A cascoded common-source input stage
 drives node G through a level shifter. G drives an output pair, which delivers
 the output as a current into the 50 ohm load, and a replica pair scaled to half
 of it. The replica's current returns through two feedback networks: folded into
-the input device's source resistor RF (the series loop, which sets the gain)
-and through RD1 to the input (the shunt loop, which sets the input impedance).
-Both loops close through G. A constant-gm bias with start-up feeds both pairs,
+the input device's source resistor RF (the series loop) and through RD1 to the
+input (the shunt loop). Both loops close through G. The series loop sets the
+gain and the shunt loop the input impedance where the loop gain at G is well
+above 1, which is the low end of the band (1.1 to 1.8 at 0.4 GHz over the
+corners). The loop gain falls to 0.47 to 0.72 at 1.7 GHz, so in the upper half
+of the band the open-loop response and the lead capacitors across RF and RD1
+hold S21 and S11 (the loop gain table below). A constant-gm bias with start-up feeds both pairs,
 and a square-law power detector on OUT, enabled by the TEST pin, serves
 production test.
 
@@ -57,6 +61,20 @@ Pins
      - ground
      - 0 V
      - ground, four bond wires
+
+Pin protection and supply order
+-------------------------------
+
+IN, OUT, TEST and DET each carry the kit's 2 kV diode pair, diodevdd_2kv to
+VDD and diodevss_2kv to VSS. The 2 kV rating is the one the kit gives these
+cells, and it assumes a supply clamp; no discharge was simulated here. The clamp from VDD and VDDO to VSS is
+not part of the IP and must be provided by the chip's pad ring. TEST reaches
+the detector's inverters through a 2.07 kohm rppd.
+
+OUT sits at the supply through the board's bias tee, and its diode to VDD
+conducts whenever that supply is above VDD. A bias-tee supply that comes up
+before VDD therefore feeds VDD through the diode, so VDD must rise with or
+before the bias-tee supply and fall with or after it.
 
 Operating conditions
 --------------------
@@ -147,9 +165,10 @@ sweep, so the model's large-signal accuracy can be read from the table.
 
 The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm) is
 missed at slow, slow_cold and fast_hot on the extracted core, with a worst of
--1.12 dB at slow_cold. Four design attempts are recorded in the design failures
-reference, "Compression at the top of the detector range". The tail current
-that would lower the compression does not fit within the 20 mW power row.
+-1.10 dB at slow_cold. Four design attempts are recorded in doc/attempts/. At
+slow_cold the 1.2 GHz tone current into OUT at -27 dBm is 0.89 of the output
+half-tail, so the output pair limits there; at slow and fast_hot it is about
+0.5, and the compression comes from elsewhere in the chain.
 
 Detector
 --------
@@ -248,7 +267,7 @@ Views
      - the model bench
 
 ``make touchstone`` was run on 2026-12-23 on the extracted core. It wrote five
-files of 81 points from 0.1 to 10 GHz, with the reference planes at the
+files of 199 points from 0.1 to 10 GHz, with the reference planes at the
 board's ports, so the pads, bond wires, DC blocks and bias tee are inside them.
 Read back with scikit-rf they give the sp bench's own figures:
 
@@ -260,25 +279,25 @@ Read back with scikit-rf they give the sp bench's own figures:
      - S21 least in band (dB)
      - S11 greatest in band (dB)
    * - typical
-     - 16.35
-     - 16.02
-     - -14.93
+     - 16.59
+     - 15.98
+     - -21.78
    * - slow
-     - 14.91
-     - 14.12
-     - -16.89
+     - 14.88
+     - 14.04
+     - -12.57
    * - slow_cold
-     - 16.12
-     - 15.41
-     - -13.41
+     - 16.20
+     - 15.22
+     - -10.21
    * - fast
      - 16.66
-     - 16.33
-     - -14.06
+     - 16.03
+     - -20.17
    * - fast_hot
-     - 14.92
-     - 13.93
-     - -23.51
+     - 14.97
+     - 13.97
+     - -16.41
 
 .. image:: lna_core_layout.png
 
@@ -289,11 +308,14 @@ Open items
 
 Two items stay open, each after its recorded attempts:
 
-- compression, missed at slow, slow_cold and fast_hot, worst -1.12 dB at
+- compression, missed at slow, slow_cold and fast_hot, worst -1.10 dB at
   slow_cold (four attempts),
-- the 4.2 dB noise-figure margin held before drawing, missed at ss with bcs
-  passives, 85 C and 1.08 V with 4.33 dB on the extracted core, where the
-  specification's 4.5 dB row holds (three attempts).
+- the 4.3 dB noise-figure design target at ss with bcs passives, 85 C and
+  1.08 V, missed with 4.47 dB on the extracted core, where the specification's
+  4.5 dB row holds at the five corners (three attempts).
+
+The transistor two-tone, the model's IIP3 error, the blocker row and the
+detector's enable time are not built yet and stand on the same list.
 
 The stretch rows are printed and gate nothing. IIP3 stays below its -8 dBm
 stretch at every corner.

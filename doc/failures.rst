@@ -327,7 +327,7 @@ Output snubber loading the band
 -------------------------------
 With the fringe in place, S21 at 1.7 GHz fell 2.6 dB below its value at 0.4 GHz
 at fast_hot. The output snubber (0.73 pF with 44 ohm from OUT to VDDO) was
-172 ohm at 1.7 GHz beside the 50 ohm load and took about 1.5 dB of the top of
+about 135 ohm at 1.7 GHz beside the 50 ohm load and took about 1.5 dB of the top of
 the band from it, and 10 % more capacitance at the wcs corners added to that.
 It is now 0.15 pF with 80 ohm, which still holds mu above 1.09 to 10 GHz
 because the larger resistor damps the 6 GHz resonance as well.

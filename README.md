@@ -5,9 +5,16 @@ hard IP in IHP SG13G2 with sg13_lv MOS at 1.2 V and no inductor on chip. It is a
 dual-loop power-to-current amplifier with indirect feedback: the output pair
 drives the 50 ohm load as a current, and a replica pair scaled to it returns a
 copy of that current through a series network (the fold into RF) and a shunt
-network (RD1 and RD2), which together set the input impedance and the gain. A
-constant-gm bias with start-up feeds both pairs, and a square-law power
-detector behind the TEST pin serves production test.
+network (RD1 and RD2). A constant-gm bias with start-up feeds both pairs, and a
+square-law power detector behind the TEST pin serves production test.
+
+The two networks set the gain and the input impedance only where the loop gain
+at G is well above 1. That holds at the low end of the band, where the loop
+gain is 1.1 to 1.8 at 0.4 GHz. It is 0.6 to 1.0 at 1.2 GHz and 0.47 to 0.72 at
+1.7 GHz (the loop table below), so over the upper half of the band S21 and S11
+follow the open-loop response, shaped by the lead capacitors across RF (C_RF)
+and RD1 (CD1). Every femtofarad at IN, node A and G moves the figures there, and
+the core is therefore designed on Magic's capacitance of the drawn fingers.
 
 ```
  board                         chip (lna_top)
@@ -32,6 +39,13 @@ detector behind the TEST pin serves production test.
 | VDDO | supply | the same level as VDD | return of the output pair's M4 side, kept apart from VDD |
 | VSS | ground | 0 V | ground, four bond wires |
 
+IN, OUT, TEST and DET each carry the kit's 2 kV diode pair (diodevdd_2kv to
+VDD and diodevss_2kv to VSS), and TEST reaches its inverters through a 2.07
+kohm rppd. The supply clamp from VDD and VDDO to VSS belongs to the chip's pad
+ring and is not part of the IP. OUT's diode to VDD conducts when the bias-tee
+supply leads VDD, so VDD must come up with or before the supply of the output's
+bias tee.
+
 The IP has no clocked logic. TEST is a static pin buffered by two transistor
 inverters inside lna_det, so there is no RTL, no OpenROAD flow and no logic
 fault, and signoff reports its logic, Liberty and arc checks as not applicable
@@ -45,11 +59,14 @@ with the reason the configuration gives.
 | lna_bias | circuits/lna_bias.spice | VDD VSS VBN VBP VCAS VREF VG1 |
 | lna_det | circuits/lna_det.spice | RF TEST DET VDD VSS VBN |
 | lna_decap | circuits/lna_decap.spice | VDD VSS |
+| lna_esd | circuits/lna_esd.spice | IN OUT TEST DET TEST_GATE VDD VSS |
 | lna_top | circuits/lna_top.spice | IN OUT TEST DET VDD VDDO VSS |
 
 Node G of the core is brought out as two ports, GSH on the level-shifter side
 and GPR on the pair gates, and lna_top joins them. The loop bench opens that
-join for its probe, which works the same on a drawn and extracted core.
+join for its probe, which works the same on a drawn and extracted core. The
+loop bench, the noise bench's copy without the detector and the model's block
+decks instantiate lna_esd like lna_top, so every deck sees the pin diodes.
 
 The pads, bond wires, dc blocks, bias tee and meter are bench models in
 benches/package.spice and benches/board.spice.
@@ -57,59 +74,72 @@ benches/package.spice and benches/board.spice.
 ## Results
 
 Every figure below is from one `signoff run signoff/lna.toml` (signoff 1.6c, run
-on 2026-12-23 on this tree's circuits and benches) with lna_core as
-drawn and extracted (build/extracted/lna_core_merged.spice) and the bias,
-detector and decoupling blocks as schematics, at the four locked corners and
-the project's fifth: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs),
-slow_cold (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and fast_hot
-(ff, 1.08 V, 85 C, wcs). The rows marked fast temp=85 vdd=1.08 are the
-project's own at ff with bcs passives. Mismatch is 40 fixed-seed samples at
-slow. The rows model_agreement, iip3 and model_s11 come from the Verilog-A
-model, fitted at each corner by the model bench. The table is printed by
-doc/results.py from that run's values.
+on 2026-12-23 on this tree's circuits and benches) with lna_core as drawn and
+extracted (build/extracted/lna_core_merged.spice, each device as its drawn
+finger with m) and the bias, detector, decoupling and pin-protection blocks as
+schematics, at the four locked corners and the project's fifth: typical (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -40 C, wcs),
+fast (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The rows
+marked fast temp=85 vdd=1.08 are the project's own at ff with bcs passives.
+In-band figures are taken from 0.4 to 1.7 GHz with both edges as points.
+Mismatch is 40 fixed-seed samples at slow. The rows model_agreement, iip3 and
+model_s11 come from the Verilog-A model, fitted at each corner by the model
+bench. The table is printed by doc/results.py from that run's values.
 
 The run ended in SIGNOFF OPEN with one row open: compression misses at slow,
-slow_cold and fast_hot (worst -1.12 dB at slow_cold). It is on signoff/pending
-with four recorded attempts (doc/attempts/), out of reach within the 20 mW power
-row. The stretch row iip3 is printed and missed (the model reads -12.8 to
--20.4 dBm against -8 dBm); the stretch row core_area is the drawn core's
-bounding box. All three planted faults were caught: rd2_to_vss on s21,
-rd2_to_vss_model on the model's model_s11 (-3.3 to -4.4 dB), and
+slow_cold and fast_hot (worst -1.10 dB at slow_cold). It is on signoff/pending
+with four recorded attempts (doc/attempts/). The stretch row iip3 is printed and
+missed (the model reads -12.4 to -19.0 dBm against -8 dBm); the stretch row
+core_area is the drawn core's bounding box. All three planted faults were
+caught: rd2_to_vss on s21, rd2_to_vss_model on the model's model_s11, and
 startup_gate_vss on startup. signoff/lna_core.toml signs the drawn core off on
-its own with DRC, LVS, core_balance and the replica fault. signoff/pending also
-holds the project's own item margin_nf_ss_bcs_hot: the 4.2 dB noise-figure
-margin held before drawing is missed at one crossing (4.33 dB extracted, three
-recorded attempts), where the specification's 4.5 dB row holds.
+its own with DRC, LVS, core_balance and the replica fault.
+
+signoff/pending also holds the project's own items. The 4.3 dB noise-figure
+target at ss with bcs passives, 85 C and 1.08 V is missed (4.47 dB, three
+recorded attempts), where the specification's 4.5 dB row holds at the five
+corners. The linearity rows on the transistors, the blocker row and the
+detector's enable time are not built yet.
 
 | Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| s21 | at least 10 | dB | 16.02 | 14.12 | 15.41 | 16.33 | 13.93 |
-| s21_flatness | at most 1.5 | dB | 0.3399 | 0.9882 | 0.8046 | 0.3661 | 1.396 |
-| s11 | at most -8 | dB | -14.93 | -16.89 | -13.41 | -14.06 | -23.51 |
-| nf | at most 4.5 | dB | 3.389 | 4.022 | 2.888 | 2.894 | 3.945 |
-| s21_mismatch | at least -1, at most 1 | dB |  | -0.44 to 0.49 (40 samples) |  |  |  |
-| phase_margin | at least 55 | deg | 90.09 | 115.5 | 101 | 81.71 | 110.6 |
-| mu | at least 1 |  | 1.196 | 1.176 | 1.044 | 1.113 | 1.194 |
+| s21 | at least 10 | dB | 15.98 | 14.04 | 15.22 | 16.03 | 13.97 |
+| s21_flatness | at most 1.5 | dB | 0.6185 | 0.9251 | 1.025 | 0.7378 | 1.259 |
+| s11 | at most -8 | dB | -21.78 | -12.57 | -10.21 | -20.17 | -16.41 |
+| nf | at most 4.5 | dB | 3.541 | 4.345 | 3.201 | 3.044 | 4.242 |
+| s21_mismatch | at least -1, at most 1 | dB |  | -0.42 to 0.31 (40 samples) |  |  |  |
+| phase_margin | at least 55 | deg | 96.72 | 124.9 | 108.4 | 93.66 | 114.5 |
+| mu | at least 1 |  | 1.159 | 1.155 | 1.092 | 1.095 | 1.191 |
 | startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 | 1 |
-| power | at most 20 | mW | 18.89 |  |  |  |  |
+| power | at most 20 | mW | 19.56 |  |  |  |  |
 | det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 |
-| det_slope | at least 2 | mV/dB | 8.796 | 5.981 | 8.885 | 9.34 | 6.035 |
-| det_settling | at most 200 | ns | 122.1 | 147.1 | 147.1 | 98.84 | 145.5 |
-| function_typical | at least 10 | dB | 16.31 |  |  |  |  |
-| function | at least 10 | dB | 16.31 | 14.84 | 16.04 | 16.62 | 14.85 |
-| model_agreement | at most 0.5 | dB | 0.01664 | 0.05142 | 0.07456 | 0.01721 | 0.01258 |
-| iip3 | at least -8 | dBm | -14.26 | -14 | -20.4 | -14.01 | -12.85 |
-| det_nf_cost | at most 0.2 | dB | 0.002403 | 0.003663 | 0.002125 | 0.001736 | 0.003929 |
+| det_slope | at least 2 | mV/dB | 9.21 | 5.936 | 8.956 | 9.28 | 6.116 |
+| det_settling | at most 200 | ns | 120.5 | 146.3 | 144.7 | 97.96 | 144.7 |
+| function_typical | at least 10 | dB | 16.54 |  |  |  |  |
+| function | at least 10 | dB | 16.54 | 14.81 | 16.1 | 16.62 | 14.9 |
+| model_agreement | at most 0.5 | dB | 0.1404 | 0.08027 | 0.2402 | 0.1417 | 0.1008 |
+| iip3 | at least -8 | dBm | -14.04 | -13.43 | -18.96 | -13.79 | -12.35 |
+| det_nf_cost | at most 0.2 | dB | 0.002481 | 0.004095 | 0.002294 | 0.001775 | 0.004355 |
 | core_area | no limit | um2 |  |  |  |  | 1.199e+05 (the bounding box of lna_core) |
-| model_s11 | at most -8 | dB | -14.77 | -20.64 | -16.33 | -13.96 | -23.23 |
-| s21_fast_hot | at least 10 | dB |  |  |  |  | 15.04 (fast temp=85 vdd=1.08) |
-| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.4771 (fast temp=85 vdd=1.08) |
-| s11_fast_hot | at most -8 | dB |  |  |  |  | -27.22 (fast temp=85 vdd=1.08) |
-| compression | at least -0.5, at most 0.5 | dB | -0.4253 | -0.6468 | -1.122 | -0.3537 | -0.5927 |
-| test_toggle | at least -0.1, at most 0.1 | dB | -0.003688 | -0.00326 | -0.00829 | -0.003694 | -0.002132 |
-| test_toggle_det | at most 10 | mV | 1.48 | 1.32 | 0.9318 | 1.561 | 1.512 |
+| model_s11 | at most -8 | dB | -27.33 | -20.02 | -17.06 | -26.36 | -23.87 |
+| s21_fast_hot | at least 10 | dB |  |  |  |  | 14.7 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.537 (fast temp=85 vdd=1.08) |
+| s11_fast_hot | at most -8 | dB |  |  |  |  | -14.72 (fast temp=85 vdd=1.08) |
+| compression | at least -0.5, at most 0.5 | dB | -0.4607 | -0.6579 | -1.101 | -0.4157 | -0.5748 |
+| test_toggle | at least -0.1, at most 0.1 | dB | -0.003604 | -0.00176 | -0.004233 | -0.003499 | -0.002338 |
+| test_toggle_det | at most 10 | mV | 1.533 | 1.363 | 0.9656 | 1.621 | 1.564 |
 | vg1_buffer_overshoot | at most 13 | % | 1.731 | 0.1125 | 0.3737 | 2.766 | 1.534 |
 | det_idle_current | at most 1 | uA | 0.001468 | 0.002547 | 3.863e-05 | 0.00122 | 0.07138 |
+
+The loop gain at G, from the same run's loop bench:
+
+| Corner | 0.4 GHz | 1.2 GHz | 1.7 GHz | Phase margin (deg) |
+|---|---|---|---|---|
+| typical | 1.66 | 0.90 | 0.65 | 96.7 |
+| slow | 1.12 | 0.64 | 0.47 | 124.9 |
+| slow_cold | 1.30 | 0.67 | 0.47 | 108.4 |
+| fast | 1.75 | 0.98 | 0.72 | 93.7 |
+| fast_hot | 1.28 | 0.68 | 0.50 | 114.5 |
 
 ![S21, S11 and noise figure at the five corners](doc/lna_curves.png)
 
@@ -176,8 +206,8 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 | Metal in series with RF | 67 mohm, as the script prints it per layer |
 | DRC, kit deck | no errors |
 | LVS | 56 devices and 12 ports match |
-| MOS devices extracted by Magic | 1015, merged to 22 (20 and two dummy groups) |
-| Wiring capacitance kept by the merge | 2329 fF of 2329 fF |
+| MOS devices extracted by Magic | 1021 fingers, merged to 45 groups of identical fingers |
+| Wiring capacitance kept by the merge | 2325 fF of 2325 fF |
 
 The wiring capacitance of a net below is the sum of the extracted capacitors
 on it. Several of the larger remaining pairs join the terminals of one device
@@ -185,17 +215,17 @@ on it. Several of the larger remaining pairs join the terminals of one device
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| IN | 72 |
-| a | 62 |
-| x | 64 |
-| GSH | 29 |
+| IN | 73 |
+| a | 65 |
+| x | 65 |
+| GSH | 28 |
 | GPR | 40 |
 | t5 | 89 |
 | s | 338 |
 | t3 | 171 |
 | d1 | 152 |
-| d5 | 139 |
-| OUT | 103 |
+| d5 | 137 |
+| OUT | 101 |
 
 signoff/lna_core.toml signs the core off on its own at typical, slow and fast.
 Its one row, core_balance, runs benches/core_block.spice on the extracted core
@@ -203,8 +233,14 @@ with the schematic bias block and takes the share of the output tail that flows
 into OUT against VDDO, which must lie between 45 and 55%. The configuration
 also plants an open replica unit in the layout script, which LVS must catch.
 The core is signed off on build/extracted/lna_core_merged.spice, which
-layout/merge_fingers.py makes from Magic's netlist by merging the finger devices
-of each MOS that share gate, drain and source, bulk, model and length.
+layout/merge_fingers.py makes from Magic's netlist by merging identical finger
+devices (the same nets, model, parameters and junction areas on each side, in
+either orientation) and writing each group as its finger with m set to the
+count. The kit's model divides the gate's outer fringe capacitance by ng, so a
+device written with ng would carry one finger's fringe. Written with m, each
+finger keeps its own, and the merged netlist simulates as Magic's netlist does
+(doc/design_review.rst gives both side by side). The schematic writes every MOS
+of the core the same way, as its drawn finger with m.
 
 ## Use
 
