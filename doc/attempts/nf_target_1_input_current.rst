@@ -11,4 +11,8 @@ Figure: greatest NF from 0.4 to 1.7 GHz at ss with bcs passives, 85 C and
 at slow_cold below -10 dB, which took it back to 4.47 dB. The target is 4.3 dB.
 The specification's 4.5 dB row holds at the five corners (4.35 dB at slow).
 
+Run: the 4.43 dB figure from signoff sim on copies of the merged extraction and
+the schematic with the change, outside the project; the 4.47 dB figure from
+``make crossings`` on the circuit as built.
+
 Kept: this is the circuit as built.

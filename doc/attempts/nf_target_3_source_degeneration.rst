@@ -11,4 +11,8 @@ without the change, with about 1 mA more at typical, past the power row. M1's
 own channel and gate noise (25 %) and the shunt network RD1 and RD2 (11 %) are
 left, and neither moves without moving the input match.
 
+Run: signoff sim with the sp and noise benches at the five corners and that
+crossing, on copies of the merged extraction and the core's schematic with the
+change applied to both, outside the project.
+
 Not kept.
