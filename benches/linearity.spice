@@ -1,4 +1,4 @@
-linearity bench: gain of a 1.2 GHz tone at -40, -27 and -20 dBm, from the operating point
+linearity bench: gain of a 1.2 GHz tone from -40 to -20 dBm, from the operating point
 .include circuits/lna_top.spice
 .include benches/package.spice
 .include benches/board.spice
@@ -9,8 +9,7 @@ vsupplyo vddo_board 0 {vdd}
 vtee tee 0 {vdd}
 vtest test_board 0 0
 
-* tone from 50 ohm, emf peak sqrt(8 x 50 ohm x P): 6.3246 mV at -40 dBm, 28.251 mV at
-* -27 dBm and 63.246 mV at -20 dBm
+* tone from 50 ohm, emf peak sqrt(8 x 50 ohm x P), set for each level below
 .param emf_peak=6.3246m
 vtone emf 0 dc 0 sin(0 {emf_peak} 1.2e9)
 rsource emf source 50
@@ -23,31 +22,23 @@ xdut in out test det vdd vddo vss lna_top
 * land on a false solution far outside the supplies
 .nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
 
+* levels in dB below 1 mW, 2 dB apart where the gain compresses
+* each run lasts 250 ns, because the gain at the higher levels creeps while
+* the bias lines settle, with a time constant near 200 ns at slow_cold
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save load
 set wr_singlescale
 set wr_vecnames
-
-* small signal
-tran 10p 100n 0 10p
-let out = v(load)
-wrdata compression_40.dat out
-
-* top of the detector range; this run is longer because the gain here creeps
-* while the bias lines settle, with a time constant near 200 ns at slow_cold
-alterparam emf_peak=28.251m
-reset
-tran 10p 250n 0 10p
-let out = v(load)
-wrdata compression_27.dat out
-
-* past the detector range
-alterparam emf_peak=63.246m
-reset
-tran 10p 250n 0 10p
-let out = v(load)
-wrdata compression_20.dat out
+foreach level 40 30 28 27 26 24 22 20
+  let emf = sqrt(8 * 50 * 1e-3 * 10^(-$level / 10))
+  alterparam emf_peak = $&emf
+  reset
+  tran 10p 250n 0 10p
+  let out = v(load)
+  set file = compression_{$level}.dat
+  wrdata $file out
+end
 .endc
 .end

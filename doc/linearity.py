@@ -1,8 +1,9 @@
 """Write doc/linearity.rst and doc/lna_linearity.png from a `make linearity` run.
 
-The run folder holds the model bench (header, fitted card and compiled model a
-corner) and the linearity bench (transistor gains at -40, -27 and -20 dBm). The
-model is driven again here over input power, one tone and two.
+The run folder holds the model bench (header, fitted card, compiled model and
+its printed figures a corner, the transistors' two-tone among them) and the
+linearity bench (transistor gains from -40 to -20 dBm). The model is driven
+again here over input power with one tone.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -26,13 +27,13 @@ from rst import printed, table  # noqa: E402
 
 CORNERS = ["typical", "slow", "slow_cold", "fast", "fast_hot"]
 SWEEP_DBM = list(range(-45, -9))
-IIP3_DBM = [-40, -35, -30, -25]
-TRANSISTOR_LEVELS = [40, 27, 20]
+TRANSISTOR_LEVELS = [40, 30, 28, 27, 26, 24, 22, 20]
+MODEL_FIGURES = ["iip3_dbm", "iip3_transistor_dbm"]
 WINDOW = model_bench.TONE_WINDOW
 
 
-def model_sweep(run, corner, jobs):
-    """Single-tone gain at every sweep power and two-tone IIP3 at each IIP3 power."""
+def model_gains(run, corner, jobs):
+    """The model's single-tone gain at every sweep power."""
     folder = run / "spec" / "model" / corner
     header = (folder / "header.spice").read_text()
     card = (folder / "model" / "model_card.spice").read_text()
@@ -43,14 +44,8 @@ def model_sweep(run, corner, jobs):
         time, out = model_bench.model_tone(work / f"tone_{-p_dbm}", header, card, osdi, p_dbm, second_tone=0)
         return gain_db(time, out, WINDOW, p_dbm)
 
-    def iip3(p_dbm):
-        time, out = model_bench.model_tone(work / f"two_tone_{-p_dbm}", header, card, osdi, p_dbm)
-        return tone.iip3_dbm(time, out, p_dbm, *model_bench.TONES, *WINDOW)
-
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        gains = list(pool.map(gain, SWEEP_DBM))
-        points = list(pool.map(iip3, IIP3_DBM))
-    return np.array(gains), np.array(points)
+        return np.array(list(pool.map(gain, SWEEP_DBM)))
 
 
 def transistor_gains(run, corner):
@@ -61,23 +56,40 @@ def transistor_gains(run, corner):
     return {level: figures[f"gain_{level}_db"] for level in TRANSISTOR_LEVELS}
 
 
+def model_figures(run, corner):
+    figures = printed(run / "spec" / "model" / corner / "run.log")
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"model bench at {corner} printed no {missing[0]}")
+    return figures
+
+
+def p1db_text(p_in_dbm, gains):
+    """Input P1dB, or the top of the sweep where the gain has not fallen 1 dB."""
+    try:
+        return f"{tone.p1db_dbm(p_in_dbm, gains):.1f} dBm"
+    except ValueError as error:
+        if "does not fall" not in str(error):
+            raise
+        return f"above {p_in_dbm[-1]:g} dBm"
+
+
 def main(run, command, jobs=4):
     run = Path(run).resolve()
+    levels = sorted(-level for level in TRANSISTOR_LEVELS)
     results = {}
     for corner in CORNERS:
-        gains, points = model_sweep(run, corner, jobs)
+        transistor = transistor_gains(run, corner)
         results[corner] = {
-            "gains": gains,
-            "iip3": points,
-            "p1db": tone.p1db_dbm(SWEEP_DBM, gains),
-            "transistor": transistor_gains(run, corner),
+            "gains": model_gains(run, corner, jobs),
+            "transistor": [transistor[-p] for p in levels],
+            "figures": model_figures(run, corner),
         }
 
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner, result in results.items():
         line, = axis.plot(SWEEP_DBM, result["gains"], label=f"{corner} (model)")
-        levels = [-level for level in TRANSISTOR_LEVELS]
-        axis.plot(levels, [result["transistor"][level] for level in TRANSISTOR_LEVELS], "o", color=line.get_color())
+        axis.plot(levels, result["transistor"], "o", color=line.get_color())
     axis.set_xlabel("input power (dBm)")
     axis.set_ylabel("gain at 1.2 GHz (dB)")
     axis.set_title("model sweep (lines) and extracted core (points)")
@@ -87,14 +99,18 @@ def main(run, command, jobs=4):
     figure.savefig(ROOT / "doc" / "lna_linearity.png", dpi=80)
 
     index = {p: k for k, p in enumerate(SWEEP_DBM)}
-    rows = [["corner"] + [f"-{level} dBm" for level in TRANSISTOR_LEVELS] + ["input P1dB (model)"] + [f"IIP3 at {p} dBm (model)" for p in IIP3_DBM]]
+    rows = [["Corner", "Gain at -40 dBm", "Gain at -27 dBm", "Input P1dB", "IIP3, -40 dBm a tone", "IIP3 difference"]]
     for corner, result in results.items():
-        cells = [corner]
-        for level in TRANSISTOR_LEVELS:
-            cells.append(f"{result['gains'][index[-level]]:.2f} / {result['transistor'][level]:.2f} dB")
-        cells.append(f"{result['p1db']:.1f} dBm")
-        cells += [f"{value:.1f} dBm" for value in result["iip3"]]
-        rows.append(cells)
+        transistor = dict(zip(levels, result["transistor"]))
+        figures = result["figures"]
+        rows.append([
+            corner,
+            f"{transistor[-40]:.2f} / {result['gains'][index[-40]]:.2f} dB",
+            f"{transistor[-27]:.2f} / {result['gains'][index[-27]]:.2f} dB",
+            f"{p1db_text(levels, result['transistor'])} / {p1db_text(SWEEP_DBM, result['gains'])}",
+            f"{figures['iip3_transistor_dbm']:.1f} / {figures['iip3_dbm']:.1f} dBm",
+            f"{figures['iip3_dbm'] - figures['iip3_transistor_dbm']:+.2f} dB",
+        ])
 
     title = "Linearity"
     lines = [
@@ -103,10 +119,13 @@ def main(run, command, jobs=4):
         "",
         f"Generated by doc/linearity.py from ``{command}``. Do not edit.",
         "",
-        "The gain columns give the model's single-tone gain at 1.2 GHz against the",
-        "extracted core's (model / transistors) at the same available input power.",
-        "The model's input P1dB comes from its sweep from -45 to -10 dBm in 1 dB steps,",
-        "and IIP3 from its two-tone run at 1.2 and 1.22 GHz at each power named.",
+        "Each pair of figures gives the extracted core first and the model second",
+        "(transistors / model), at the same available input power of a 1.2 GHz tone.",
+        "The transistors' input P1dB is interpolated from the linearity bench's levels",
+        f"({', '.join(str(p) for p in levels)} dBm), the model's from its own sweep",
+        "from -45 to -10 dBm in 1 dB steps. IIP3 comes from a two-tone run at 1.2 and",
+        "1.22 GHz with -40 dBm a tone, the worse of the two third-order products, on",
+        "the transistors and on the model at the same corner, both from the model bench.",
         "",
     ]
     lines += table(rows)
