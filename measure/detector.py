@@ -1,9 +1,13 @@
 import numpy as np
 
+from measure.tone import whole_cycles
 from measure.window import covers, resample, series
 
 # grid points per level window, at the least
 WINDOW_POINTS = 2001
+
+# grid points per tone period for DET's one-period mean
+POINTS_PER_PERIOD = 64
 
 
 def step_levels(t, v, t_first, hold, count, tail=0.2):
@@ -72,3 +76,64 @@ def settle_ns(t, v, t_first, hold, levels):
             fraction = error[j] / (error[j] - error[j + 1])
             times.append(grid[j] + fraction * (grid[j + 1] - grid[j]) - start)
     return float(max(times) * 1e9)
+
+
+def edge_midpoint(t, v):
+    """Time of the first crossing, rising, of halfway between v's first and last values."""
+    t, v = series(t, v)
+    low, high = v[0], v[-1]
+    if not high > low:
+        raise ValueError("the input does not rise from its first value to its last")
+    middle = (low + high) / 2
+    k = np.flatnonzero(v >= middle)[0]
+    return float(t[k - 1] + (middle - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+
+
+def period_mean(t, v, frequency, start, stop):
+    """Centred mean of v over one period of frequency, from start to stop."""
+    period = 1 / frequency
+    step = period / POINTS_PER_PERIOD
+    covers(t, start - period / 2, stop)
+    count = int(np.floor((stop - start + period / 2) / step)) + 1
+    grid = stop - step * np.arange(count)[::-1]
+    smooth = np.convolve(np.interp(grid, t, v), np.ones(POINTS_PER_PERIOD) / POINTS_PER_PERIOD, mode="valid")
+    centre = grid[: len(smooth)] + (POINTS_PER_PERIOD - 1) * step / 2
+    keep = centre >= start
+    return centre[keep], smooth[keep]
+
+
+def enable_ns(t, test, det, frequency, span, band=0.9e-3, drift=0.1e-3):
+    """Time from TEST's rising midpoint until DET last leaves the band about its settled value.
+
+    The settled value is DET's mean over the last span of the run, whole periods
+    of the tone, and its two halves must agree within drift. DET is averaged
+    over one tone period before it is held to the band, so that the tone's own
+    ripple does not count. Returns the time in ns and the settled value.
+    """
+    t, test, det = series(t, test, det)
+    if not band > 0 or not drift > 0:
+        raise ValueError("band and drift tolerance must be positive")
+    edge = edge_midpoint(t, test)
+
+    # settled value, and its drift over the span
+    whole_cycles(span / 2, frequency)
+    stop = t[-1]
+    if not stop - span > edge:
+        raise ValueError(f"the settled span of {span:g} s begins before TEST rises")
+    settled = mean_level(t, det, stop - span, stop)
+    early = mean_level(t, det, stop - span, stop - span / 2)
+    late = mean_level(t, det, stop - span / 2, stop)
+    if abs(late - early) > drift:
+        raise ValueError(f"DET still drifts, by {(late - early) * 1e3:.3g} mV between the halves of its settled span")
+
+    # last exit from the band
+    centre, smooth = period_mean(t, det, frequency, edge, stop)
+    error = np.abs(smooth - settled) - band
+    outside = np.flatnonzero(error > 0)
+    if len(outside) == 0:
+        return 0.0, settled
+    j = outside[-1]
+    if j == len(centre) - 1:
+        raise ValueError("DET never enters the band about its settled value")
+    fraction = error[j] / (error[j] - error[j + 1])
+    return float((centre[j] + fraction * (centre[j + 1] - centre[j]) - edge) * 1e9), settled

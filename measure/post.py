@@ -101,6 +101,53 @@ def compression_figures(arguments):
     return figures
 
 
+def two_tone_figures(arguments):
+    time, vectors = read_wrdata(data_file("two_tone.dat"), ["out"])
+    window = (time[-1] - arguments.window, time[-1])
+    amplitudes = tone.two_tone_amplitudes(time, vectors["out"], *arguments.tones, *window)
+    low, high = tone.iip3_sides_dbm(arguments.pin_dbm, amplitudes)
+    tone_low, tone_high, product_low, product_high = (tone.output_dbm(amplitude) for amplitude in amplitudes)
+    return {
+        "iip3_dbm": min(low, high),
+        "iip3_low_dbm": low,
+        "iip3_high_dbm": high,
+        "tone_low_dbm": tone_low,
+        "tone_high_dbm": tone_high,
+        "product_low_dbm": product_low,
+        "product_high_dbm": product_high,
+        "gain_low_db": tone_low - arguments.pin_dbm,
+        "gain_high_db": tone_high - arguments.pin_dbm,
+    }
+
+
+def blocker_figures(arguments):
+    # whole periods of the tone and blocker are whole periods of every mixing product
+    tone.whole_cycles(arguments.span, arguments.freq, arguments.blocker_freq)
+    time, vectors = read_wrdata(data_file("blocker_alone.dat"), ["out"])
+    alone = span_gain_db(time, vectors["out"], arguments, time[-1])
+    time, vectors = read_wrdata(data_file("blocker_blocked.dat"), ["out"])
+    blocked = span_gain_db(time, vectors["out"], arguments, time[-1])
+    earlier = span_gain_db(time, vectors["out"], arguments, time[-1] - arguments.span)
+    return {
+        "gain_alone_db": alone,
+        "gain_blocked_db": blocked,
+        "desense_db": alone - blocked,
+        "blocked_drift_db": blocked - earlier,
+    }
+
+
+def span_gain_db(time, out, arguments, stop):
+    return gain_db(time, out, (stop - arguments.span, stop), arguments.pin_dbm, arguments.freq)
+
+
+def det_enable_figures(arguments):
+    time, vectors = read_wrdata(data_file("det_enable.dat"), ["test", "det"])
+    enable, settled = detector.enable_ns(
+        time, vectors["test"], vectors["det"], arguments.freq, arguments.span, arguments.band_mv * 1e-3, arguments.drift_mv * 1e-3
+    )
+    return {"enable_ns": enable, "det_settled_mv": settled * 1e3}
+
+
 def toggle_figures(arguments):
     time, vectors = read_wrdata(data_file("toggle.dat"), ["out", "det"])
     before = gain_db(time, vectors["out"], arguments.before, arguments.pin_dbm)
@@ -148,6 +195,26 @@ def parser():
     bench.add_argument("--span", type=float, required=True, help="fit span at the end of each run (s)")
     bench.add_argument("--levels", type=int, nargs="+", default=[40, 27], help="available source powers, in dB below 1 mW, the reference first")
     bench.set_defaults(measure=compression_figures)
+
+    bench = benches.add_parser("two_tone", help="two_tone.dat: two tones and their third-order products at the load")
+    bench.add_argument("--tones", nargs=2, type=float, default=[1.2e9, 1.22e9], metavar=("F1", "F2"), help="tone frequencies (Hz)")
+    bench.add_argument("--pin-dbm", type=float, default=-40.0, help="available source power of each tone (dBm)")
+    bench.add_argument("--window", type=float, default=100e-9, help="fit span at the end of the run, whole beat periods (s)")
+    bench.set_defaults(measure=two_tone_figures)
+
+    bench = benches.add_parser("blocker", help="blocker_alone.dat, blocker_blocked.dat: a tone at the load without and with a blocker")
+    bench.add_argument("--freq", type=float, default=1.2e9, help="tone frequency (Hz)")
+    bench.add_argument("--pin-dbm", type=float, default=-60.0, help="available source power of the tone (dBm)")
+    bench.add_argument("--blocker-freq", type=float, default=2.42e9, help="blocker frequency (Hz)")
+    bench.add_argument("--span", type=float, default=100e-9, help="fit span at the end of each run, whole periods of every product (s)")
+    bench.set_defaults(measure=blocker_figures)
+
+    bench = benches.add_parser("det_enable", help="det_enable.dat: TEST and DET after TEST rises with a tone present")
+    bench.add_argument("--freq", type=float, default=1.2e9, help="tone frequency (Hz)")
+    bench.add_argument("--span", type=float, required=True, help="span at the end of the run that gives DET's settled value, whole tone periods (s)")
+    bench.add_argument("--band-mv", type=float, default=0.9, help="half-width of the band about the settled value (mV)")
+    bench.add_argument("--drift-mv", type=float, default=0.1, help="greatest difference between the halves of the settled span (mV)")
+    bench.set_defaults(measure=det_enable_figures)
 
     bench = benches.add_parser("toggle", help="toggle.dat: tone at the load and DET around a TEST pulse")
     window = {"nargs": 2, "type": float, "required": True, "metavar": ("START", "STOP")}

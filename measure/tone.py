@@ -55,22 +55,45 @@ def output_dbm(amplitude, z0=50.0):
     return 10 * math.log10(amplitude**2 / (2 * z0) / 1e-3)
 
 
-def iip3_dbm(t, v, p_in_dbm, f1, f2, t_start, t_stop, z0=50.0):
-    """Input IP3 from a two-tone output, the lower of the two third-order sides.
+def whole_cycles(span, *frequencies):
+    """Raise unless span holds a whole number of cycles, at least 1, of every frequency."""
+    for f in frequencies:
+        cycles = span * f
+        if not cycles >= 1 - 1e-6 or abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1):
+            raise ValueError(f"a span of {span:g} s is not a whole number of periods of {f:g} Hz")
 
-    The window must hold whole cycles of f1, f2, 2 f1 - f2 and 2 f2 - f1 so that
-    each tone's fit is not disturbed by the others.
+
+def two_tone_amplitudes(t, v, f1, f2, t_start, t_stop):
+    """Peak amplitudes of two tones and their third-order products, in rising frequency.
+
+    Returns the lower tone, the upper tone, the product at 2 f_low - f_high and
+    the one at 2 f_high - f_low. The window must hold whole periods of the beat
+    and of each tone, so that each fit is blind to the other three.
     """
-    if not 0 < f1 < f2:
-        raise ValueError("need 0 < f1 < f2")
-    fundamentals = [tone_amplitude(t, v, f, t_start, t_stop) for f in (f1, f2)]
-    products = [tone_amplitude(t, v, f, t_start, t_stop) for f in (2 * f1 - f2, 2 * f2 - f1)]
-    points = []
-    for fundamental, product in zip(fundamentals, products):
+    low, high = sorted((f1, f2))
+    if not 0 < low < high:
+        raise ValueError("need two different, positive tones")
+    whole_cycles(t_stop - t_start, high - low)
+    whole_cycles(t_stop - t_start, low, high)
+    frequencies = (low, high, 2 * low - high, 2 * high - low)
+    return tuple(tone_amplitude(t, v, f, t_start, t_stop) for f in frequencies)
+
+
+def iip3_sides_dbm(p_in_dbm, amplitudes, z0=50.0):
+    """Input IP3 of the lower and upper side, each from its product and the tone next to it."""
+    low, high, product_low, product_high = amplitudes
+    sides = []
+    for fundamental, product in ((low, product_low), (high, product_high)):
         if not product > PRODUCT_FLOOR * fundamental:
-            raise ValueError("no third-order product stands above the fit's numerical floor")
-        points.append(p_in_dbm + (output_dbm(fundamental, z0) - output_dbm(product, z0)) / 2)
-    return min(points)
+            raise ValueError("a third-order product does not stand above the fit's numerical floor")
+        sides.append(p_in_dbm + (output_dbm(fundamental, z0) - output_dbm(product, z0)) / 2)
+    return tuple(sides)
+
+
+def iip3_dbm(t, v, p_in_dbm, f1, f2, t_start, t_stop, z0=50.0):
+    """Input IP3 from a two-tone output, the lower of the two third-order sides."""
+    amplitudes = two_tone_amplitudes(t, v, f1, f2, t_start, t_stop)
+    return min(iip3_sides_dbm(p_in_dbm, amplitudes, z0))
 
 
 def p1db_dbm(p_in_dbm, gain_db):

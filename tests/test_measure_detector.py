@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.detector import is_monotonic, mean_level, settle_ns, slope_min_mv_db, step_levels
+from measure.detector import edge_midpoint, enable_ns, is_monotonic, mean_level, settle_ns, slope_min_mv_db, step_levels
 
 T_FIRST = 1e-6
 HOLD = 450e-9
@@ -158,3 +158,86 @@ def test_mean_level_bad_input():
         mean_level(time, value, 90e-9, 100e-9)
     with pytest.raises(ValueError):
         mean_level(time[:-1], value[:-1] * 0 + 0.1, 90e-9, 100e-9)
+
+
+F_TONE = 1.2e9
+EDGE = 101e-9
+SPAN = 100e-9
+
+
+def enable_run(det_after, stop=1.1e-6):
+    """TEST rising from 100 ns with 2 ns edges, DET at VSS before the edge and det_after(t) from its midpoint."""
+    steps = np.resize([13e-12, 20e-12, 7e-12], math.ceil(stop / 13e-12))
+    time = np.r_[0.0, np.cumsum(steps)]
+    time = time[time <= stop]
+    test = np.clip((time - 100e-9) / 2e-9, 0, 1) * 1.2
+    after = time >= EDGE
+    det = np.zeros_like(time)
+    det[after] = det_after(time[after] - EDGE) + 3e-3 * np.sin(2 * np.pi * F_TONE * time[after])
+    return time, test, det
+
+
+def approach(start, settled, tau):
+    return lambda elapsed: settled + (start - settled) * np.exp(-elapsed / tau)
+
+
+@pytest.mark.parametrize("start, settled", [(0.0, 0.8), (0.82, 0.8)])
+def test_enable_of_an_exponential_approach(start, settled):
+    tau = 60e-9
+    time, test, det = enable_run(approach(start, settled, tau))
+    enable, level = enable_ns(time, test, det, F_TONE, SPAN)
+    assert enable == pytest.approx(tau * 1e9 * math.log(abs(settled - start) / 0.9e-3), rel=0.01)
+    assert level == pytest.approx(settled, abs=1e-6)
+
+
+def test_enable_counts_a_late_disturbance():
+    settle = approach(0.0, 0.8, 60e-9)
+    time, test, det = enable_run(lambda elapsed: settle(elapsed) + np.where((elapsed > 550e-9) & (elapsed < 570e-9), 2e-3, 0.0))
+    enable, _ = enable_ns(time, test, det, F_TONE, SPAN)
+    assert enable == pytest.approx(570.0, abs=0.5)
+
+
+def test_enable_band_and_edge():
+    time, test, det = enable_run(approach(0.0, 0.8, 60e-9))
+    enable, _ = enable_ns(time, test, det, F_TONE, SPAN, band=1.8e-3)
+    assert enable == pytest.approx(60 * math.log(0.8 / 1.8e-3), rel=0.01)
+    assert edge_midpoint(time, test) == pytest.approx(EDGE, abs=1e-12)
+
+
+def test_enable_refuses_a_drifting_det():
+    time, test, det = enable_run(approach(0.0, 0.8, 400e-9))
+    with pytest.raises(ValueError, match="still drifts"):
+        enable_ns(time, test, det, F_TONE, SPAN, drift=5e-3)
+
+    # the halves of 900 to 1000 ns after the edge differ by about 0.5 mV
+    time, test, det = enable_run(approach(0.0, 0.8, 150e-9))
+    with pytest.raises(ValueError, match="still drifts"):
+        enable_ns(time, test, det, F_TONE, SPAN)
+    enable, _ = enable_ns(time, test, det, F_TONE, SPAN, drift=1e-3)
+    assert 800 < enable < 1000
+
+
+def test_enable_refuses_a_det_outside_the_band():
+    # a 20 MHz swing of 2 mV about the settled value, at its crest at the end
+    swing = lambda elapsed: 0.8 + 2e-3 * np.cos(2 * np.pi * 20e6 * (elapsed + EDGE - 1.1e-6))
+    time, test, det = enable_run(swing)
+    with pytest.raises(ValueError, match="never enters"):
+        enable_ns(time, test, det, F_TONE, SPAN)
+
+
+def test_enable_bad_input():
+    time, test, det = enable_run(approach(0.0, 0.8, 60e-9))
+    with pytest.raises(ValueError, match="whole number of periods"):
+        enable_ns(time, test, det, F_TONE, 100.1e-9)
+    with pytest.raises(ValueError, match="before TEST rises"):
+        enable_ns(time, test, det, F_TONE, 1.05e-6)
+    with pytest.raises(ValueError, match="does not rise"):
+        enable_ns(time, np.zeros_like(test), det, F_TONE, SPAN)
+    with pytest.raises(ValueError, match="does not rise"):
+        enable_ns(time, test[::-1], det, F_TONE, SPAN)
+    broken = det.copy()
+    broken[1000] = math.nan
+    with pytest.raises(ValueError):
+        enable_ns(time, test, broken, F_TONE, SPAN)
+    with pytest.raises(ValueError):
+        enable_ns(time, test, det[:-1], F_TONE, SPAN)

@@ -337,3 +337,173 @@ def test_toggle_bad_input(tmp_path, monkeypatch, capsys):
     assert code != 0
     assert out == ""
     assert "det" in err
+
+
+def two_tone_file(path, products, stop=200e-9):
+    # 0.1 V peak is -10 dBm in 50 ohm, so each tone has 30 dB of gain from -40 dBm
+    time = uneven_time(stop)
+    value = (
+        0.1 * np.cos(2 * np.pi * 1.2e9 * time)
+        + 0.1 * np.cos(2 * np.pi * 1.22e9 * time + 0.4)
+        + products[0] * np.cos(2 * np.pi * 1.18e9 * time + 1.1)
+        + products[1] * np.cos(2 * np.pi * 1.24e9 * time - 0.5)
+    )
+    write(path, ["time", "out"], [time, value])
+
+
+@pytest.mark.parametrize("products, low, high", [((1e-3, 1e-4), -20.0, -10.0), ((1e-4, 1e-3), -10.0, -20.0)])
+def test_two_tone(tmp_path, monkeypatch, capsys, products, low, high):
+    # 1 mV peak is -50 dBm and 0.1 mV -70 dBm, so the sides read -40 + 40/2 and -40 + 60/2
+    two_tone_file(tmp_path / "two_tone.dat", products)
+    for tones in [["1.2e9", "1.22e9"], ["1.22e9", "1.2e9"]]:
+        code, out, err = call(monkeypatch, capsys, tmp_path, "two_tone", "--tones", *tones)
+        assert code == 0, err
+        printed = figures(out)
+        assert list(printed) == [
+            "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "tone_low_dbm", "tone_high_dbm",
+            "product_low_dbm", "product_high_dbm", "gain_low_db", "gain_high_db",
+        ]
+        assert printed["iip3_dbm"] == pytest.approx(-20.0, abs=0.05)
+        assert printed["iip3_low_dbm"] == pytest.approx(low, abs=0.05)
+        assert printed["iip3_high_dbm"] == pytest.approx(high, abs=0.05)
+        assert printed["tone_low_dbm"] == pytest.approx(-10.0, abs=0.01)
+        assert printed["tone_high_dbm"] == pytest.approx(-10.0, abs=0.01)
+        assert printed["product_low_dbm"] == pytest.approx(db(products[0]) + 10, abs=0.1)
+        assert printed["product_high_dbm"] == pytest.approx(db(products[1]) + 10, abs=0.1)
+        assert printed["gain_low_db"] == pytest.approx(30.0, abs=0.01)
+        assert printed["gain_high_db"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_two_tone_options(tmp_path, monkeypatch, capsys):
+    two_tone_file(tmp_path / "two_tone.dat", (1e-3, 1e-3))
+    code, out, err = call(monkeypatch, capsys, tmp_path, "two_tone", "--pin-dbm", "-30", "--window", "50e-9")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
+    assert printed["gain_high_db"] == pytest.approx(20.0, abs=0.01)
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "two_tone", "--window", "60e-9")
+    assert code != 0
+    assert out == ""
+    assert "whole number of periods of 2e+07 Hz" in err
+
+
+def test_two_tone_refusals(tmp_path, monkeypatch, capsys):
+    code, out, err = call(monkeypatch, capsys, tmp_path, "two_tone")
+    assert code != 0
+    assert out == ""
+    assert "two_tone.dat" in err
+
+    two_tone_file(tmp_path / "two_tone.dat", (1e-3, 0.0))
+    code, out, err = call(monkeypatch, capsys, tmp_path, "two_tone")
+    assert code != 0
+    assert out == ""
+    assert "numerical floor" in err
+
+    lines = (tmp_path / "two_tone.dat").read_text().splitlines()
+    lines[500] = lines[500].split()[0]
+    (tmp_path / "two_tone.dat").write_text("\n".join(lines) + "\n")
+    code, out, err = call(monkeypatch, capsys, tmp_path, "two_tone")
+    assert code != 0
+    assert out == ""
+    assert "line 501" in err
+
+
+def blocker_files(path, gain_alone, gain_blocked, gain_before=None):
+    # the blocked run carries the blocker, its second harmonic and the products
+    # at 20 MHz, 1.22 GHz and 3.64 GHz, none of which may reach the fit
+    time = uneven_time(100e-9)
+    write(path / "blocker_alone.dat", ["time", "out"], [time, tone_at_gain(time, gain_alone, -60)])
+    time = uneven_time(600e-9)
+    gain = np.where(time < time[-1] - 100e-9, gain_blocked if gain_before is None else gain_before, gain_blocked)
+    out = tone_at_gain(time, gain, -60)
+    for amplitude, frequency in ((0.3, 2.42e9), (0.02, 4.84e9), (0.01, 20e6), (2e-3, 1.22e9), (1e-3, 3.64e9)):
+        out = out + amplitude * np.cos(2 * np.pi * frequency * time + 0.7)
+    write(path / "blocker_blocked.dat", ["time", "out"], [time, out])
+
+
+@pytest.mark.parametrize("gain_alone, gain_blocked", [(16.0, 12.3), (15.0, 15.8)])
+def test_blocker(tmp_path, monkeypatch, capsys, gain_alone, gain_blocked):
+    blocker_files(tmp_path, gain_alone, gain_blocked)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "blocker")
+    assert code == 0, err
+    printed = figures(out)
+    assert list(printed) == ["gain_alone_db", "gain_blocked_db", "desense_db", "blocked_drift_db"]
+    assert printed["gain_alone_db"] == pytest.approx(gain_alone, abs=0.01)
+    assert printed["gain_blocked_db"] == pytest.approx(gain_blocked, abs=0.01)
+    assert printed["desense_db"] == pytest.approx(gain_alone - gain_blocked, abs=0.01)
+    assert printed["blocked_drift_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_blocker_drift(tmp_path, monkeypatch, capsys):
+    blocker_files(tmp_path, 16.0, 12.3, gain_before=12.5)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "blocker")
+    assert code == 0, err
+    printed = figures(out)
+    assert printed["desense_db"] == pytest.approx(3.7, abs=0.01)
+    assert printed["blocked_drift_db"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_blocker_refusals(tmp_path, monkeypatch, capsys):
+    blocker_files(tmp_path, 16.0, 12.3)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "blocker", "--span", "75e-9")
+    assert code != 0
+    assert out == ""
+    assert "whole number of periods" in err
+
+    lines = (tmp_path / "blocker_blocked.dat").read_text().splitlines()
+    lines[-20] = lines[-20].replace("e", "x", 1)
+    (tmp_path / "blocker_blocked.dat").write_text("\n".join(lines) + "\n")
+    code, out, err = call(monkeypatch, capsys, tmp_path, "blocker")
+    assert code != 0
+    assert out == ""
+    assert "not a number" in err
+
+    (tmp_path / "blocker_blocked.dat").unlink()
+    code, out, err = call(monkeypatch, capsys, tmp_path, "blocker")
+    assert code != 0
+    assert out == ""
+    assert "blocker_blocked.dat" in err
+
+
+def det_enable_file(path, tau, stop=1.1e-6):
+    # TEST rises from 100 ns with 2 ns edges; DET leaves VSS at the edge's midpoint
+    time = uneven_time(stop)
+    test = np.clip((time - 100e-9) / 2e-9, 0, 1) * 1.2
+    det = np.where(time < 101e-9, 0.0, 0.9 * (1 - np.exp(-(time - 101e-9) / tau)))
+    det = det + np.where(time < 101e-9, 0.0, 2e-3 * np.sin(2 * np.pi * 1.2e9 * time))
+    write(path, ["time", "test", "det"], [time, test, det])
+
+
+def test_det_enable(tmp_path, monkeypatch, capsys):
+    det_enable_file(tmp_path / "det_enable.dat", 50e-9)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_enable", "--span", "100e-9")
+    assert code == 0, err
+    printed = figures(out)
+    assert list(printed) == ["enable_ns", "det_settled_mv"]
+    assert printed["enable_ns"] == pytest.approx(50 * math.log(1000), rel=0.01)
+    assert printed["det_settled_mv"] == pytest.approx(900.0, abs=0.01)
+
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_enable", "--span", "100e-9", "--band-mv", "9")
+    assert code == 0, err
+    assert figures(out)["enable_ns"] == pytest.approx(50 * math.log(100), rel=0.01)
+
+
+def test_det_enable_refusals(tmp_path, monkeypatch, capsys):
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_enable", "--span", "100e-9")
+    assert code != 0
+    assert out == ""
+    assert "det_enable.dat" in err
+
+    det_enable_file(tmp_path / "det_enable.dat", 300e-9)
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_enable", "--span", "100e-9")
+    assert code != 0
+    assert out == ""
+    assert "still drifts" in err
+
+    time = uneven_time(1.1e-6)
+    write(tmp_path / "det_enable.dat", ["time", "det"], [time, np.zeros_like(time)])
+    code, out, err = call(monkeypatch, capsys, tmp_path, "det_enable", "--span", "100e-9")
+    assert code != 0
+    assert out == ""
+    assert "test" in err

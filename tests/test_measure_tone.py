@@ -3,7 +3,15 @@ import math
 import numpy as np
 import pytest
 
-from measure.tone import emf_amplitude, iip3_dbm, p1db_dbm, tone_amplitude, transducer_gain_db
+from measure.tone import (
+    emf_amplitude,
+    iip3_dbm,
+    iip3_sides_dbm,
+    p1db_dbm,
+    tone_amplitude,
+    transducer_gain_db,
+    two_tone_amplitudes,
+)
 
 F = 1.2e9
 
@@ -105,10 +113,68 @@ def test_iip3_without_products_fails():
         iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 100e-9, 200e-9)
 
 
-def test_iip3_tones_out_of_order():
+def test_iip3_tones_in_either_order():
+    # the products sit at 1.18 and 1.24 GHz whichever tone is named first
+    for products in [(1e-3, 1e-4), (1e-4, 1e-3)]:
+        time, value = two_tone(*products)
+        forward = iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 100e-9, 200e-9)
+        assert iip3_dbm(time, value, -30.0, 1.22e9, 1.2e9, 100e-9, 200e-9) == pytest.approx(forward, abs=1e-9)
+        assert forward == pytest.approx(-10.0, abs=0.01)
+
+
+def test_two_tone_sides_in_rising_frequency():
+    time, value = two_tone(1e-3, 1e-4)
+    for tones in [(1.2e9, 1.22e9), (1.22e9, 1.2e9)]:
+        amplitudes = two_tone_amplitudes(time, value, *tones, 100e-9, 200e-9)
+        np.testing.assert_allclose(amplitudes, [0.1, 0.1, 1e-3, 1e-4], rtol=1e-3)
+        low, high = iip3_sides_dbm(-30.0, amplitudes)
+        assert low == pytest.approx(-10.0, abs=0.01)
+        assert high == pytest.approx(0.0, abs=0.01)
+
+
+def cubic_two_tone(a1, a3, p_in_dbm, stop=200e-9, step=1e-12):
+    # x is the voltage at a matched 50 ohm input, half the EMF, so each tone
+    # delivers p_in_dbm and the IIP3 is 4/3 |a1/a3| / (2 x 50 ohm)
+    time = np.arange(0.0, stop + step / 2, step)
+    peak = emf_amplitude(p_in_dbm) / 2
+    x = peak * (np.cos(2 * np.pi * 1.2e9 * time + 0.3) + np.cos(2 * np.pi * 1.22e9 * time - 1.0))
+    return time, a1 * x + a3 * x**3
+
+
+@pytest.mark.parametrize("a1, a3", [(6.0, -2530.0), (6.0, 2530.0), (3.0, -40.0)])
+def test_iip3_of_a_known_cubic(a1, a3):
+    expected = 10 * math.log10(4 / 3 * abs(a1 / a3) / (2 * 50) / 1e-3)
+    time, value = cubic_two_tone(a1, a3, expected - 30)
+    assert iip3_dbm(time, value, expected - 30, 1.2e9, 1.22e9, 100e-9, 200e-9) == pytest.approx(expected, abs=0.1)
+    assert iip3_dbm(time, value, expected - 30, 1.22e9, 1.2e9, 150e-9, 200e-9) == pytest.approx(expected, abs=0.1)
+
+
+def test_iip3_needs_whole_beat_periods():
     time, value = two_tone(1e-3, 1e-3)
+    with pytest.raises(ValueError, match="whole number of periods of 2e\\+07 Hz"):
+        iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 110e-9, 200e-9)
+    with pytest.raises(ValueError, match="whole number of periods"):
+        iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 175e-9, 200e-9)
+
+
+def test_iip3_with_one_product_missing_fails():
+    for products in [(1e-3, 0.0), (0.0, 1e-3)]:
+        time, value = two_tone(*products)
+        with pytest.raises(ValueError, match="numerical floor"):
+            iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 100e-9, 200e-9)
+
+
+def test_iip3_same_tone_twice_fails():
+    time, value = two_tone(1e-3, 1e-3)
+    with pytest.raises(ValueError, match="two different"):
+        iip3_dbm(time, value, -30.0, 1.2e9, 1.2e9, 100e-9, 200e-9)
+
+
+def test_iip3_garbled():
+    time, value = two_tone(1e-3, 1e-3)
+    value[150000] = math.inf
     with pytest.raises(ValueError):
-        iip3_dbm(time, value, -30.0, 1.22e9, 1.2e9, 100e-9, 200e-9)
+        iip3_dbm(time, value, -30.0, 1.2e9, 1.22e9, 100e-9, 200e-9)
 
 
 def test_p1db_interpolates_the_first_crossing():
