@@ -64,8 +64,8 @@ crossings: venv extract
 		"signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0" > doc/crossings.rst || exit 1; \
 	exit $$status
 
-# the model's sweep over input power against the extracted core at -40, -27 and
-# -20 dBm, at every corner, outside CI
+# the model's sweep over input power and both two-tone runs against the
+# extracted core's gain from -40 to -20 dBm, at every corner, outside CI
 linearity: venv extract
 	signoff sim signoff/lna.toml model linearity --corner $(CORNERS) -j $(JOBS) --out build/linearity; \
 	status=$$?; \

@@ -277,7 +277,7 @@ More targets make views and records for integration, outside CI:
 | `make touchstone` | build/touchstone/lna_CORNER.s2p at the five corners | sp bench, three cores |
 | `make mismatch-long` | doc/mismatch_long.rst and doc/lna_mismatch.png | 200 mismatch samples at slow, three cores |
 | `make detector` | build/detector/spec/det_transfer/CORNER at typical, slow and fast | det_transfer bench, three cores |
-| `make linearity` | doc/linearity.rst and doc/lna_linearity.png | model and linearity benches at the five corners, then the model's power and two-tone sweeps |
+| `make linearity` | doc/linearity.rst and doc/lna_linearity.png | model and linearity benches at the five corners, then the model's power sweep |
 | `make datasheet` | doc/datasheet_results.rst and the curves | the last signoff run, the last `make detector`, and the branches bench on the schematic |
 
 The Touchstone files hold the sp bench's sweep, 0.1 to 10 GHz in 50 ohm, with
@@ -302,7 +302,7 @@ and runs `make test`.
 ## Documents
 
 - doc/datasheet.rst: the reference manual for an integrator, with doc/datasheet_results.rst written by `make datasheet`.
-- doc/linearity.rst: the model's compression and IIP3 against the extracted core, written by `make linearity`.
+- doc/linearity.rst: gain compression, input P1dB and IIP3 of the extracted core and of the model side by side, written by `make linearity`.
 - doc/attempts/: the recorded attempts behind each item left on signoff/pending.
 - doc/design_review.rst: the review findings, their fixes and what covers them.
 - doc/failures.rst: each design failure met so far, its cause and fix.
