@@ -19,9 +19,12 @@ from measure import noise, sparams, tone  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 from model import fit  # noqa: E402
 
-TONES = (1.2e9, 1.22e9)
-TONE_DBM = -30.0
+TONES = fit.TONES
+TONE_DBM = -40.0
 TONE_WINDOW = (300e-9, 400e-9)
+
+# the transistors' two-tone deck runs 200 ns; its last 100 ns hold two beat periods
+TRANSISTOR_SPAN = 100e-9
 
 
 def body(deck):
@@ -54,21 +57,44 @@ def compile_model(folder):
     return target
 
 
-def operating_gate(log):
-    match = re.search(r"^g_op = ([-+0-9.eE]+)\s*$", log, flags=re.M)
+def operating_level(log, name):
+    match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, flags=re.M)
     if not match:
-        raise ValueError("the open-loop run printed no g_op")
+        raise ValueError(f"the open-loop run printed no {name}")
     return float(match.group(1))
 
 
 def block_runs(folder, header, netlist):
+    """The AC, DC and noise block runs; returns the closed loop's levels at GPR and IN."""
     cells = f"{header}\n.include {netlist}\n"
     log = simulate(folder / "open", "model open-loop run", cells + body("model_open.spice"))
-    gate = operating_gate(log)
-    simulate(folder / "pair", "model pair run", cells + f".param g_op={gate:.6f}\n" + body("model_pair.spice"))
+    levels = {name: operating_level(log, name) for name in ("g_op", "in_op")}
+    simulate(folder / "pair", "model pair run", cells + f".param g_op={levels['g_op']:.6f}\n" + body("model_pair.spice"))
     simulate(folder / "noise", "model noise run", cells + body("model_noise.spice"))
     schematic = (ROOT / "circuits" / "lna_core.spice").read_text()
     simulate(folder / "passives", "model passives run", f"{header}\n" + fit.passive_deck(schematic))
+    return levels
+
+
+def tone_block_runs(folder, header, netlist, levels):
+    """Two tones at IN with GPR held and at GPR with IN held, the loop open at G."""
+    cells = f"{header}\n.include {netlist}\n"
+    held = f".param g_op={levels['g_op']:.6f} in_op={levels['in_op']:.6f}\n"
+    simulate(folder / "input_tone", "model input tone run", cells + held + body("model_input_tone.spice"))
+    simulate(folder / "pair_tone", "model pair tone run", cells + held + body("model_pair_tone.spice"))
+
+
+def transistor_iip3(folder, header, netlist):
+    """IIP3 of the extracted core on the two-tone deck at TONE_DBM a tone, over its last two beat periods."""
+    deck = body("two_tone.spice")
+    match = re.search(r"^\.param emf_peak=([0-9.]+)m\s*$", deck, flags=re.M)
+    if not match:
+        raise ValueError("the two-tone deck sets no emf_peak in mV")
+    if abs(float(match.group(1)) * 1e-3 / tone.emf_amplitude(TONE_DBM) - 1) > 1e-4:
+        raise ValueError(f"the two-tone deck's emf_peak is not {TONE_DBM} dBm a tone")
+    simulate(folder, "transistor two-tone run", f"{header}\n.include {netlist}\n{deck}")
+    time, vectors = read_wrdata(folder / "two_tone.dat", ["out"])
+    return tone.iip3_dbm(time, vectors["out"], TONE_DBM, TONES[0], TONES[1], time[-1] - TRANSISTOR_SPAN, time[-1])
 
 
 def model_run(folder, title, deck, card, osdi):
@@ -92,7 +118,7 @@ def model_nf(folder, header, card, osdi, at=1.2e9):
 def model_tone(folder, header, card, osdi, tone_dbm, second_tone=1):
     """The model's output with one or two tones of tone_dbm each."""
     deck = body("model_tone.spice")
-    default = ".param tone_dbm=-30 second_tone=1\n"
+    default = ".param tone_dbm=-40 second_tone=1\n"
     if default not in deck:
         raise ValueError("the tone deck has no default tone parameters to replace")
     deck = deck.replace(default, f".param tone_dbm={tone_dbm} second_tone={second_tone}\n")
@@ -107,8 +133,14 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
     osdi = compile_model(folder / "model")
-    block_runs(folder, header, netlist)
+    levels = block_runs(folder, header, netlist)
     parameters, rms, loop = fit.fit_folder(folder)
+
+    compresses = fit.pair_compresses(parameters)
+    if compresses:
+        tone_block_runs(folder, header, netlist, levels)
+    terms, term_rms = fit.nonlinear_terms(folder, parameters)
+    parameters.update(terms)
     card = fit.model_card(parameters)
     (folder / "model" / "model_card.spice").write_text(card)
 
@@ -121,19 +153,24 @@ def main():
     for key, value in loop.items():
         print(f"{key} = {value:.6f}")
     print(f"fit_rms = {rms:.6f}")
+    for key, value in term_rms.items():
+        print(f"{key} = {value:.6f}")
     print(f"s21_model_db = {model_s21:.6f}")
     print(f"s21_transistor_db = {transistor_s21:.6f}")
     print(f"s21_err_db = {abs(model_s21 - transistor_s21):.6f}")
     print(f"s11_db = {sparams.at_frequency_db(network, 1.2e9, (0, 0)):.6f}")
     print(f"nf_model_db = {model_nf(folder / 'model' / 'nf', header, card, osdi):.6f}")
 
-    # a pair held at one side (a bias fault) has no cubic term to give IP3
-    if parameters["v_sat"] == fit.LINEAR_V_SAT:
+    if not compresses:
         print("model: the pair does not compress, so no two-tone run is made", file=sys.stderr)
         print("pair_linear = 1")
         return
     time, out = model_tone(folder / "model" / "tone", header, card, osdi, TONE_DBM)
-    print(f"iip3_dbm = {tone.iip3_dbm(time, out, TONE_DBM, TONES[0], TONES[1], *TONE_WINDOW):.6f}")
+    model_iip3 = tone.iip3_dbm(time, out, TONE_DBM, TONES[0], TONES[1], *TONE_WINDOW)
+    transistor = transistor_iip3(folder / "two_tone", header, netlist)
+    print(f"iip3_dbm = {model_iip3:.6f}")
+    print(f"iip3_transistor_dbm = {transistor:.6f}")
+    print(f"iip3_err_db = {abs(model_iip3 - transistor):.6f}")
 
 
 if __name__ == "__main__":

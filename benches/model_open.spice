@@ -35,54 +35,59 @@ option method=gear reltol=1e-4
 op
 print v(gpr) v(in) v(xcore.s) v(xcore.x) v(xcore.a) v(gsh)
 echo "g_op = $&v(gpr)"
+echo "in_op = $&v(in)"
 set wr_singlescale
 set wr_vecnames
 alterparam drive_in=1
 reset
-ac dec 20 1e8 1e10
+ac dec 20 1e7 1e10
 let i_in = -i(vin)
 let i_out = -i(vout)
+let i_vddo = -i(vsupplyo)
 let i_gpr = -i(vgpr)
 let v_s = v(xcore.s)
 let v_x = v(xcore.x)
 let v_a = v(xcore.a)
 let v_gsh = v(gsh)
-wrdata open_in.dat i_in i_out i_gpr v_s v_x v_a v_gsh
+wrdata open_in.dat i_in i_out i_vddo i_gpr v_s v_x v_a v_gsh
 alterparam drive_in=0
 alterparam drive_g=1
 reset
-ac dec 20 1e8 1e10
+ac dec 20 1e7 1e10
 let i_in = -i(vin)
 let i_out = -i(vout)
+let i_vddo = -i(vsupplyo)
 let i_gpr = -i(vgpr)
 let v_s = v(xcore.s)
 let v_x = v(xcore.x)
 let v_a = v(xcore.a)
 let v_gsh = v(gsh)
-wrdata open_gpr.dat i_in i_out i_gpr v_s v_x v_a v_gsh
+wrdata open_gpr.dat i_in i_out i_vddo i_gpr v_s v_x v_a v_gsh
 alterparam drive_g=0
 alterparam drive_out=1
 reset
-ac dec 20 1e8 1e10
+ac dec 20 1e7 1e10
 let i_in = -i(vin)
 let i_out = -i(vout)
+let i_vddo = -i(vsupplyo)
 let i_gpr = -i(vgpr)
 let v_s = v(xcore.s)
 let v_x = v(xcore.x)
 let v_a = v(xcore.a)
 let v_gsh = v(gsh)
-wrdata open_out.dat i_in i_out i_gpr v_s v_x v_a v_gsh
+wrdata open_out.dat i_in i_out i_vddo i_gpr v_s v_x v_a v_gsh
 alterparam drive_out=0
 alterparam drive_gsh=1
 reset
-ac dec 20 1e8 1e10
+ac dec 20 1e7 1e10
 let i_in = -i(vin)
 let i_out = -i(vout)
+let i_vddo = -i(vsupplyo)
 let i_gpr = -i(vgpr)
 let v_s = v(xcore.s)
 let v_x = v(xcore.x)
 let v_a = v(xcore.a)
 let v_gsh = v(gsh)
-wrdata open_gsh.dat i_in i_out i_gpr v_s v_x v_a v_gsh
+wrdata open_gsh.dat i_in i_out i_vddo i_gpr v_s v_x v_a v_gsh
 .endc
 .end

@@ -11,7 +11,7 @@ vtee tee 0 {vdd}
 vtest test_board 0 0
 
 * tones at 1.2 and 1.22 GHz, emf peak sqrt(8 x 50 ohm x P) each
-.param tone_dbm=-30 second_tone=1
+.param tone_dbm=-40 second_tone=1
 .param emf_peak={sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
 vtone1 emf mid dc 0 sin(0 {emf_peak} 1.2e9)
 vtone2 mid 0 dc 0 sin(0 {emf_peak * second_tone} 1.22e9)

@@ -87,3 +87,46 @@ def p1db_dbm(p_in_dbm, gain_db):
         raise ValueError("the gain does not fall 1 dB over the sweep")
     k = beyond[0]
     return float(np.interp(1.0, [drop[k - 1], drop[k]], [p_in[k - 1], p_in[k]]))
+
+
+def mix_frequencies(f1, f2):
+    """The two tones and their second- and third-order products, by name."""
+    if not 0 < f1 < f2:
+        raise ValueError("need 0 < f1 < f2")
+    return {
+        "f1": f1,
+        "f2": f2,
+        "lower3": 2 * f1 - f2,
+        "upper3": 2 * f2 - f1,
+        "difference": f2 - f1,
+        "sum": f1 + f2,
+        "harmonic1": 2 * f1,
+        "harmonic2": 2 * f2,
+    }
+
+
+def mix_phasors(t, v, f1, f2, t_start, t_stop):
+    """Complex amplitude of each two-tone product, v = Re(P exp(j 2 pi f t)) with t the simulator's time.
+
+    The window must hold whole periods of the beat f2 - f1, and every product
+    must be a whole multiple of the beat, so that each bin of one transform
+    over the window holds exactly one product.
+    """
+    t, v = series(t, v)
+    products = mix_frequencies(f1, f2)
+    covers(t, t_start, t_stop)
+    span = t_stop - t_start
+    beat = f2 - f1
+    periods = span * beat
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"{t_start:g} to {t_stop:g} s is not a whole number of {beat:g} Hz beat periods")
+    bins = {}
+    for name, frequency in products.items():
+        multiple = frequency / beat
+        if abs(multiple - round(multiple)) > 1e-6:
+            raise ValueError(f"{name} at {frequency:g} Hz is not a whole multiple of the beat")
+        bins[name] = int(round(frequency * span))
+    points = max(POINTS_PER_CYCLE * max(bins.values()), 2)
+    grid, values = resample(t, v, t_start, t_stop, points, endpoint=False)
+    spectrum = np.fft.rfft(values) * 2 / len(values)
+    return {name: complex(spectrum[k] * np.exp(-2j * np.pi * products[name] * t_start)) for name, k in bins.items()}

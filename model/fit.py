@@ -10,6 +10,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import tone  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 # passive networks of lna_core, by instance name, as the model sees them
@@ -58,7 +59,7 @@ FITTED = {
 }
 
 RUNS = ("in", "gpr", "out", "gsh")
-QUANTITIES = ("i_in", "i_out", "i_gpr", "v_s", "v_x", "v_a", "v_gsh")
+QUANTITIES = ("i_in", "i_out", "i_vddo", "i_gpr", "v_s", "v_x", "v_a", "v_gsh")
 NODES = ("in", "s", "x", "a", "gsh", "gpr", "out", "vg1")
 
 # each open-loop run holds IN, GPR and OUT at known AC voltages and drives the
@@ -66,6 +67,11 @@ NODES = ("in", "s", "x", "a", "gsh", "gpr", "out", "vg1")
 HELD = ("in", "gpr", "out")
 
 FIT_BAND = (0.2e9, 3e9)
+
+# the band leaves VG1's conductance open, which sets X at the two-tone beat
+# (20 MHz), so it is fitted again below the band with the rest held
+LOW_BAND = (1e7, 2e8)
+LOW_BAND_FITTED = ("g_g1",)
 
 LINEAR_V_SAT = 10.0
 
@@ -151,6 +157,16 @@ def load_open(folder):
     return frequency, runs
 
 
+def cascode_response(parameters, s):
+    """Drain current at node a per unit of the input device's current, through the cascode's poles and zero."""
+    p = parameters
+    return (1 + s / (2 * math.pi * p["fz"])) / ((1 + s / (2 * math.pi * p["f2"])) * (1 + s / (2 * math.pi * p["f3"])))
+
+
+def fold_response(parameters, s):
+    return 1 / (1 + s / (2 * math.pi * parameters["f_f"]))
+
+
 def admittance(parameters, frequency, joined):
     """Nodal admittance matrix of the model's equations, one per frequency.
 
@@ -181,8 +197,8 @@ def admittance(parameters, frequency, joined):
         if control_minus is not None:
             y[:, i, index[control_minus]] += gain
 
-    pole2 = (1 + s / (2 * math.pi * p["fz"])) / ((1 + s / (2 * math.pi * p["f2"])) * (1 + s / (2 * math.pi * p["f3"])))
-    pole_f = 1 / (1 + s / (2 * math.pi * p["f_f"]))
+    pole2 = cascode_response(p, s)
+    pole_f = fold_response(p, s)
 
     # input admittance, its snubber and the gate
     snubber_in = 1 / (p["r_isn"] + 1 / (s * p["c_isn"]))
@@ -320,6 +336,35 @@ def fit_open_loop(frequency, runs, passives, band=FIT_BAND):
     return parameters, rms
 
 
+def fit_low_band(frequency, runs, parameters, band=LOW_BAND, names=LOW_BAND_FITTED):
+    """The parameters in names fitted again over the low band, every other one held."""
+    mask = (frequency >= band[0]) & (frequency <= band[1])
+    if mask.sum() < 8:
+        raise ValueError("fewer than 8 frequencies inside the low band")
+    start = np.log([FITTED[name] for name in names])
+    scales = {(run, q): np.sqrt(np.mean(np.abs(runs[run][q][mask]) ** 2)) / WEIGHT.get(q, 1.0) for run in MATCHED for q in MATCHED[run]}
+
+    def residual(x):
+        model = open_loop(dict(parameters, **{name: float(math.exp(value)) for name, value in zip(names, x)}), frequency[mask])
+        parts = []
+        for run, quantities in MATCHED.items():
+            for q in quantities:
+                error = (model[run][q] - runs[run][q][mask]) / scales[(run, q)]
+                parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    bounds = (start - math.log(PARAMETER_RANGE), start + math.log(PARAMETER_RANGE))
+    result = least_squares(residual, start, method="trf", bounds=bounds)
+    if result.status < 0:
+        raise RuntimeError(f"low-band fit failed: {result.message}")
+    return dict(parameters, **{name: float(math.exp(value)) for name, value in zip(names, result.x)})
+
+
+def vddo_gain(runs, frequency, at=1.2e9):
+    """Current drawn from VDDO per volt at GPR, the in-phase part at one frequency of the run driven by a unit voltage at GPR."""
+    return float(np.interp(at, frequency, runs["gpr"]["i_vddo"].real))
+
+
 def loop_gain(responses, frequency, at=1.2e9):
     """Return ratio at the G cut with IN and OUT held, from open-loop responses.
 
@@ -371,6 +416,304 @@ def noise_sources(frequency, vn, current_noise, at=1.2e9):
     return float(np.interp(at, frequency, vn)), float(np.interp(at, frequency, current_noise))
 
 
+# second- and third-order terms
+# Each nonlinear element is c2 y^2 + c2w y w + c2ww w^2 + c3 y^3 + c3w y^2 w of
+# its control y and the control's derivative w, scaled to volts at
+# DERIVATIVE_HZ. The terms are fitted to two-tone block runs with the loop open
+# through a Volterra solution of the model's own network at every product.
+
+TONES = (1.2e9, 1.22e9)
+DERIVATIVE_HZ = 1.2e9
+NONLINEAR = ("m1", "a", "gd", "out", "vddo", "fold", "shunt")
+TERMS = ("c2", "c2w", "c2ww", "c3", "c3w")
+INPUT_STAGE = ("m1", "a", "gd")
+PAIR_PATHS = ("out", "vddo", "fold", "shunt")
+
+# each product as multiples of the two tones
+FIRST = {"f1": (1, 0), "f2": (0, 1)}
+SECOND = {"difference": (-1, 1), "sum": (1, 1), "harmonic1": (2, 0), "harmonic2": (0, 2)}
+THIRD = {"lower3": (2, -1), "upper3": (-1, 2)}
+COMPONENTS = ((1, 0), (0, 1), (-1, 0), (0, -1))
+
+# vectors of the tone runs, the quantities each fit matches, and the window:
+# the last two periods of the 20 MHz beat
+TONE_QUANTITIES = ("i_out", "i_vddo", "i_in", "v_in", "v_gpr", "v_s", "v_x", "v_a", "v_gsh")
+INPUT_MATCHED = ("v_s", "v_a", "v_gsh", "i_in")
+PAIR_MATCHED = ("i_out", "i_vddo", "i_in", "v_s", "v_x")
+TONE_WINDOW = 100e-9
+
+# a product set this far below its run's fundamental is numerical noise
+PRODUCT_FLOOR = tone.PRODUCT_FLOOR
+
+
+def nonlinear_names():
+    return [f"{element}_{term}" for element in NONLINEAR for term in TERMS]
+
+
+def linear_terms():
+    """Card entries of a model with no second- or third-order terms."""
+    return dict({name: 0.0 for name in nonlinear_names()}, f_w=DERIVATIVE_HZ)
+
+
+def element_terms(coefficients, element):
+    return {term: float(coefficients.get(f"{element}_{term}", 0.0)) for term in TERMS}
+
+
+def kernel2(terms, omega_a, omega_b, omega_w):
+    return terms["c2"] + terms["c2w"] * 1j * (omega_a + omega_b) / (2 * omega_w) - terms["c2ww"] * omega_a * omega_b / omega_w**2
+
+
+def kernel3(terms, omega_a, omega_b, omega_c, omega_w):
+    return terms["c3"] + terms["c3w"] * 1j * (omega_a + omega_b + omega_c) / (3 * omega_w)
+
+
+def nonlinear_elements(parameters, joined):
+    """Each element's control, as node weights, and the currents it injects per ampere, as a function of frequency.
+
+    m1 is the input device's current, a a current from node a to ground, and
+    gd a current from IN to a, which carries the cascode node's products back
+    to IN through the input device's gate-drain capacitance. The output pair
+    draws its OUT side from OUT and its other side from the VDDO pin, which is
+    not a node of the network and whose current is the quantity i_vddo.
+    """
+    p = parameters
+    gate = "g" if joined else "gpr"
+    return {
+        "m1": ({"in": 1.0, "s": -1.0}, lambda f: {"s": 1.0, "a": -cascode_response(p, 2j * math.pi * f)}),
+        "a": ({"a": 1.0}, lambda f: {"a": -1.0}),
+        "gd": ({"in": 1.0, "a": -1.0}, lambda f: {"in": -1.0, "a": 1.0}),
+        "out": ({gate: 1.0}, lambda f: {"out": -p["gm_o"]}),
+        "vddo": ({gate: 1.0}, lambda f: {"vddo": -p["gm_v"]}),
+        "fold": ({gate: 1.0}, lambda f: {"s": -p["gm_f"] * fold_response(p, 2j * math.pi * f)}),
+        "shunt": ({gate: 1.0}, lambda f: {"x": p["gm_x"]}),
+    }
+
+
+def solve_network(parameters, frequency, joined, held, voltages, currents, loads=None):
+    """Node voltages, and currents fed into the held nodes, with voltages on the held nodes and currents injected.
+
+    voltages and currents map a node to one complex value per frequency; loads
+    adds a conductance from a node to ground.
+    """
+    nodes, y = admittance(parameters, frequency, joined)
+    index = {name: k for k, name in enumerate(nodes)}
+    for node, conductance in (loads or {}).items():
+        y[:, index[node], index[node]] += conductance
+    fixed = [index[name] for name in held]
+    free = [k for k in range(len(nodes)) if k not in fixed]
+    v = np.zeros((len(frequency), len(nodes)), dtype=complex)
+    injected = np.zeros((len(frequency), len(nodes)), dtype=complex)
+    for node, value in voltages.items():
+        v[:, index[node]] = value
+    for node, value in currents.items():
+        injected[:, index[node]] += value
+    rhs = injected[:, free] - np.einsum("fij,fj->fi", y[:, free][:, :, fixed], v[:, fixed])
+    v[:, free] = np.linalg.solve(y[:, free][:, :, free], rhs[..., None])[..., 0]
+    fed = np.einsum("fij,fj->fi", y, v) - injected
+    result = {f"v_{name}": v[:, index[name]] for name in nodes}
+    result.update({f"i_{name}": fed[:, index[name]] for name in held})
+    return result
+
+
+def mix_response(parameters, coefficients, drive, joined=False, held=HELD, loads=None, tones=TONES):
+    """One-sided phasors of every node voltage and held current at each two-tone product, to third order.
+
+    drive is (node, (phasor of tone 1, phasor of tone 2)): a voltage where the
+    node is held, else a current into it. Phasors follow v = Re(P exp(j w t)).
+    """
+    node, (first, second) = drive
+    elements = nonlinear_elements(parameters, joined)
+    terms = {name: element_terms(coefficients, name) for name in elements}
+    omega_w = 2 * math.pi * DERIVATIVE_HZ
+
+    def frequency(mix):
+        return mix[0] * tones[0] + mix[1] * tones[1]
+
+    def solve(mixes, voltages, currents):
+        supply = currents.pop("vddo", np.zeros(len(mixes), dtype=complex))
+        result = solve_network(parameters, np.array([frequency(m) for m in mixes]), joined, held, voltages, currents, loads)
+        result["i_vddo"] = -supply
+        return {m: {q: values[k] for q, values in result.items()} for k, m in enumerate(mixes)}
+
+    def control(response, weights):
+        return sum(weight * response[f"v_{name}"] for name, weight in weights.items())
+
+    def inject(mixes, currents_by_mix):
+        currents = {}
+        for k, m in enumerate(mixes):
+            for name, value in currents_by_mix[m].items():
+                currents.setdefault(name, np.zeros(len(mixes), dtype=complex))[k] += value
+        return currents
+
+    # first order, as two-sided components at plus and minus each tone
+    halves = {(1, 0): first / 2, (0, 1): second / 2, (-1, 0): np.conj(first) / 2, (0, -1): np.conj(second) / 2}
+    values = {node: np.array([halves[m] for m in COMPONENTS])}
+    x1 = solve(COMPONENTS, values if node in held else {}, values if node not in held else {})
+    gate = "v_g" if joined else "v_gpr"
+    for m in COMPONENTS:
+        x1[m]["i_vddo"] = parameters["gm_v"] * x1[m][gate]
+    c1 = {m: {name: control(x1[m], weights) for name, (weights, _) in elements.items()} for m in COMPONENTS}
+
+    # second order, from the first-order controls
+    mixes2 = sorted(set(SECOND.values()) | {(1, -1)})
+    currents2 = {}
+    for m in mixes2:
+        currents2[m] = {}
+        for name, (_, injection) in elements.items():
+            current = 0
+            for a in COMPONENTS:
+                b = (m[0] - a[0], m[1] - a[1])
+                if b in c1:
+                    current += kernel2(terms[name], 2 * math.pi * frequency(a), 2 * math.pi * frequency(b), omega_w) * c1[a][name] * c1[b][name]
+            for target, weight in injection(frequency(m)).items():
+                currents2[m][target] = currents2[m].get(target, 0) + weight * current
+    x2 = solve(mixes2, {}, inject(mixes2, currents2))
+    c2 = {m: {name: control(x2[m], weights) for name, (weights, _) in elements.items()} for m in mixes2}
+
+    # third order, from three first-order controls and from a first- and a second-order one
+    mixes3 = list(THIRD.values())
+    currents3 = {}
+    for m in mixes3:
+        currents3[m] = {}
+        for name, (_, injection) in elements.items():
+            current = 0
+            for a in COMPONENTS:
+                for b in COMPONENTS:
+                    c = (m[0] - a[0] - b[0], m[1] - a[1] - b[1])
+                    if c in c1:
+                        omegas = [2 * math.pi * frequency(k) for k in (a, b, c)]
+                        current += kernel3(terms[name], *omegas, omega_w) * c1[a][name] * c1[b][name] * c1[c][name]
+                n = (m[0] - a[0], m[1] - a[1])
+                if n in c2:
+                    current += 2 * kernel2(terms[name], 2 * math.pi * frequency(a), 2 * math.pi * frequency(n), omega_w) * c1[a][name] * c2[n][name]
+            for target, weight in injection(frequency(m)).items():
+                currents3[m][target] = currents3[m].get(target, 0) + weight * current
+    x3 = solve(mixes3, {}, inject(mixes3, currents3))
+
+    responses = {}
+    for names, solution in ((FIRST, x1), (SECOND, x2), (THIRD, x3)):
+        for product, m in names.items():
+            responses[product] = {q: 2 * value for q, value in solution[m].items()}
+    return responses
+
+
+def closed_loop_iip3(parameters, coefficients, p_dbm, resistance=50.0):
+    """Input IP3 of the closed model between ideal ports, from its third-order response at p_dbm a tone."""
+    emf = math.sqrt(8 * resistance * 1e-3 * 10 ** (p_dbm / 10))
+    loads = {"in": 1 / resistance, "out": 1 / resistance}
+    drive = ("in", (-1j * emf / resistance, -1j * emf / resistance))
+    response = mix_response(parameters, coefficients, drive, joined=True, held=(), loads=loads)
+    points = []
+    for tone, product in (("f1", "lower3"), ("f2", "upper3")):
+        ratio = abs(response[tone]["v_out"]) / abs(response[product]["v_out"])
+        points.append(p_dbm + 10 * math.log10(ratio))
+    return min(points)
+
+
+def load_tone_run(path):
+    """Phasors of every tone-run vector at each product over the last TONE_WINDOW."""
+    time, vectors = read_wrdata(path, list(TONE_QUANTITIES))
+    stop = time[-1]
+    return {name: tone.mix_phasors(time, vector, TONES[0], TONES[1], stop - TONE_WINDOW, stop) for name, vector in vectors.items()}
+
+
+def product_scales(measured, quantities):
+    """The rms of each quantity's second- and of its third-order products, which weights the fit's errors."""
+    scales = {}
+    for q in quantities:
+        fundamental = max(abs(measured[q][name]) for name in FIRST)
+        for order, names in ((2, SECOND), (3, THIRD)):
+            values = np.array([measured[q][name] for name in names])
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"{q} holds a product that is not finite")
+            scale = float(np.sqrt(np.mean(np.abs(values) ** 2)))
+            if not scale > PRODUCT_FLOOR * fundamental:
+                raise ValueError(f"{q} shows no order-{order} products above the numerical floor")
+            scales[(q, order)] = scale
+    return scales
+
+
+def drive_of(measured, node):
+    drive = (measured[f"v_{node}"]["f1"], measured[f"v_{node}"]["f2"])
+    if not all(abs(value) > 0 for value in drive):
+        raise ValueError(f"the tone run has no tone at {node.upper()}")
+    return (node, drive)
+
+
+def product_errors(parameters, coefficients, measured, drive, quantities, scales):
+    model = mix_response(parameters, coefficients, drive)
+    errors = []
+    for q in quantities:
+        for order, names in ((2, SECOND), (3, THIRD)):
+            for name in names:
+                error = (model[name][q] - measured[q][name]) / scales[(q, order)]
+                errors += [error.real, error.imag]
+    return np.array(errors)
+
+
+def fit_input_stage(parameters, measured):
+    """Terms of the input device, node a and the current from IN to a, from the run with tones at IN and GPR held."""
+    drive = drive_of(measured, "in")
+    scales = product_scales(measured, INPUT_MATCHED)
+    names = [f"{element}_{term}" for element in INPUT_STAGE for term in TERMS]
+
+    def residual(x):
+        return product_errors(parameters, dict(zip(names, x)), measured, drive, INPUT_MATCHED, scales)
+
+    result = least_squares(residual, np.zeros(len(names)), method="trf", x_scale="jac", max_nfev=400)
+    if result.status < 0 or not np.all(np.isfinite(result.x)):
+        raise RuntimeError(f"input-stage fit failed: {result.message}")
+    return dict(zip(names, map(float, result.x))), float(np.sqrt(np.mean(result.fun**2)))
+
+
+def fit_pair_paths(parameters, measured, input_terms):
+    """Terms of the pair's OUT, VDDO, fold and shunt paths from the run with tones at GPR and IN held.
+
+    With GPR held, each path's control is the drive alone, so the products are
+    affine in the paths' terms and one linear least-squares solve fits them.
+    """
+    drive = drive_of(measured, "gpr")
+    scales = product_scales(measured, PAIR_MATCHED)
+    names = [f"{element}_{term}" for element in PAIR_PATHS for term in TERMS]
+    base = product_errors(parameters, input_terms, measured, drive, PAIR_MATCHED, scales)
+    columns = []
+    for name in names:
+        trial = dict(input_terms, **{name: 1.0})
+        columns.append(product_errors(parameters, trial, measured, drive, PAIR_MATCHED, scales) - base)
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, -base, rcond=None)
+    if not np.all(np.isfinite(solution)):
+        raise RuntimeError("pair-path fit gave a value that is not finite")
+    residual = matrix @ solution + base
+    return dict(zip(names, map(float, solution))), float(np.sqrt(np.mean(residual**2)))
+
+
+def pair_compresses(parameters):
+    return parameters["v_sat"] != LINEAR_V_SAT
+
+
+def nonlinear_terms(folder, parameters):
+    """The second- and third-order terms from the tone runs in folder, or none where the pair does not compress.
+
+    A pair held at one side (a bias fault) does not compress, and its tone runs
+    would give no products to fit, so the model is left linear.
+    """
+    if not pair_compresses(parameters):
+        return linear_terms(), {}
+    return fit_nonlinear(folder, parameters)
+
+
+def fit_nonlinear(folder, parameters):
+    """Every second- and third-order term from the input and pair tone runs in folder."""
+    folder = Path(folder)
+    input_run = load_tone_run(folder / "input_tone" / "input_tone.dat")
+    pair_run = load_tone_run(folder / "pair_tone" / "pair_tone.dat")
+    input_terms, input_rms = fit_input_stage(parameters, input_run)
+    pair_terms, pair_rms = fit_pair_paths(parameters, pair_run, input_terms)
+    terms = dict(input_terms, **pair_terms, f_w=DERIVATIVE_HZ)
+    return terms, {"input_fit_rms": input_rms, "pair_fit_rms": pair_rms}
+
+
 def model_card(parameters, name="lna_fit"):
     body = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
     return f".model {name} lna_model {body}\n"
@@ -387,6 +730,8 @@ def fit_folder(folder):
     )
     frequency, runs = load_open(folder / "open")
     parameters, rms = fit_open_loop(frequency, runs, passives)
+    parameters = fit_low_band(frequency, runs, parameters)
+    parameters["gm_v"] = vddo_gain(runs, frequency)
     model_loop = loop_gain(open_loop(parameters, frequency), frequency)
     transistor_loop = loop_gain(runs, frequency)
     loop = {
@@ -408,13 +753,14 @@ def main(argv=None):
     parser.add_argument("--card", help="write the .model card here")
     arguments = parser.parse_args(argv)
     parameters, rms, loop = fit_folder(arguments.folder)
+    terms, term_rms = nonlinear_terms(arguments.folder, parameters)
+    parameters.update(terms)
     if arguments.card:
         Path(arguments.card).write_text(model_card(parameters))
     for key, value in sorted(parameters.items()):
         print(f"{key} = {value:.6g}")
-    for key, value in loop.items():
+    for key, value in {**loop, "fit_rms": rms, **term_rms}.items():
         print(f"{key} = {value:.6g}")
-    print(f"fit_rms = {rms:.6g}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.tone import emf_amplitude, iip3_dbm, p1db_dbm, tone_amplitude, transducer_gain_db
+from measure.tone import emf_amplitude, iip3_dbm, mix_phasors, p1db_dbm, tone_amplitude, transducer_gain_db
 
 F = 1.2e9
 
@@ -125,3 +125,32 @@ def test_p1db_without_compression_or_garbled():
         p1db_dbm([-30, -40], [16.0, 14.0])
     with pytest.raises(ValueError):
         p1db_dbm([-40, -30], [16.0, float("nan")])
+
+
+def mixed_signal(stop=150e-9):
+    time = uneven_time(stop)
+    f1, f2 = 1.2e9, 1.22e9
+    parts = {"f1": (f1, 0.02, 0.3), "f2": (f2, 0.01, -1.2), "lower3": (2 * f1 - f2, 3e-5, 2.0), "upper3": (2 * f2 - f1, 1e-5, -0.4),
+             "difference": (f2 - f1, 2e-4, 0.9), "sum": (f1 + f2, 5e-5, -2.5), "harmonic1": (2 * f1, 4e-5, 1.3), "harmonic2": (2 * f2, 0.0, 0.0)}
+    value = 0.55 + sum(amplitude * np.cos(2 * np.pi * f * time + phase) for f, amplitude, phase in parts.values())
+    return time, value, parts
+
+
+def test_mix_phasors_of_a_known_signal():
+    time, value, parts = mixed_signal()
+    phasors = mix_phasors(time, value, 1.2e9, 1.22e9, 50e-9, 150e-9)
+    for name, (_, amplitude, phase) in parts.items():
+        assert abs(phasors[name] - amplitude * np.exp(1j * phase)) < 1e-3 * 0.02
+
+
+def test_mix_phasors_refuses_a_window_of_part_of_a_beat():
+    time, value, _ = mixed_signal()
+    with pytest.raises(ValueError, match="beat"):
+        mix_phasors(time, value, 1.2e9, 1.22e9, 60e-9, 150e-9)
+    with pytest.raises(ValueError, match="whole multiple"):
+        mix_phasors(time, value, 1.21e9, 1.23e9, 50e-9, 150e-9)
+    with pytest.raises(ValueError):
+        mix_phasors(time, value, 1.22e9, 1.2e9, 50e-9, 150e-9)
+    value[10] = math.nan
+    with pytest.raises(ValueError):
+        mix_phasors(time, value, 1.2e9, 1.22e9, 50e-9, 150e-9)
