@@ -213,8 +213,13 @@ holds:
   whose drain current reaches node A through two cascode poles and a zero,
 - node A (r_a, c_a) and the level shifter (r_ls, c_ls) to node G, with G's
   capacitance and conductance,
-- the output and replica pairs as transconductances of one saturating cubic,
-  gm (v - v^3 / (3 v_sat^2)), held at its peak beyond v_sat,
+- the output and replica pairs as four paths driven by node G (the OUT side,
+  the VDDO side, the fold and the shunt), each returning to VSS through the
+  tail, each limited by v_sat tanh(v / v_sat) for large drive,
+- second- and third-order terms in the input device, at node A, in a current
+  from IN to node A (the cascode node's products coupled back through the
+  input device's gate-drain capacitance) and in each pair path, each a short
+  polynomial in its control voltage and that voltage's rate of change,
 - the output resistance RO with the output capacitance and snubber,
 - the series loop, the replica current folded into S through a fold pole, with
   RF and its bypass, and the shunt loop, the replica current into X returned to
@@ -227,15 +232,21 @@ closed-loop S21 it is compared with:
 - the open-loop core with GSH and GPR apart, driven in turn at IN, GPR, OUT and
   GSH, which gives the input stage, the pole at A, the pair, replica and fold
   currents and the feedback networks,
-- a DC sweep of GPR, which gives the pair's third-order coefficient,
+- a DC sweep of GPR, which gives the pair's limit v_sat,
+- two tones at 1.2 and 1.22 GHz at IN with GPR held, and at GPR with IN held,
+  both with the loop open at G, whose second- and third-order products give
+  the nonlinear terms through a Volterra solution of the model's own network,
 - the feedback resistors and capacitors of lna_core, each simulated alone,
 - a .noise run of the core with its input shorted and open, which gives e_n
   and i_n at 1.2 GHz.
 
-The fit covers 0.2 to 3 GHz. The bench then runs the model with package and
-board, compares its S21 at 1.2 GHz with the extracted core's at the same corner
-(model_agreement), reads its S11 (model_s11) and its IIP3 from a two-tone run at
-1.2 and 1.22 GHz with -30 dBm a tone (iip3). The model has no reverse path, so
+The linear fit covers 0.2 to 3 GHz, and VG1's conductance is fitted again from
+10 to 200 MHz, where the two-tone beat lies. The bench then runs the model with
+package and board, compares its S21 at 1.2 GHz with the extracted core's at the
+same corner (model_agreement), reads its S11 (model_s11) and its IIP3 from a
+two-tone run at 1.2 and 1.22 GHz with -40 dBm a tone (iip3). It also runs the
+extracted core's two-tone deck at the same corner and level, and
+model_iip3_error holds the two IIP3 figures within 1 dB. The model has no reverse path, so
 its S12 is zero, and it carries neither the detector nor the supply pins. Its
 two noise sources are uncorrelated. With a 50 ohm source its noise figure at
 1.2 GHz (nf_model_db in the model table) reads 0.02 to 0.09 dB below the

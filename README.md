@@ -157,13 +157,16 @@ detector transfer from -40 to -20 dBm and the model's parameters.
 
 model/lna.va is a two-port written as its equations and compiled by OpenVAF: the
 input admittance and noise, the input device with its body effect and cascode
-poles, node A and the level shifter to G, the output and replica pairs as one
-saturating cubic, the output network, and both feedback loops closed through
-G. The model bench (benches/model_bench.py, bench model) fits it at each corner
-with model/fit.py from block simulations of that corner on the extracted core:
-the open-loop core with GSH and GPR apart, a DC sweep of the pair, the feedback
-resistors and capacitors alone, and a .noise run. It never reads the
-closed-loop S21 it is compared with. The planted RD2 fault is entered twice,
+poles, node A and the level shifter to G, the output and replica pairs as four
+limited paths from G, second- and third-order terms in the input stage and the
+pairs, the output network, and both feedback loops closed through G. The model
+bench (benches/model_bench.py, bench model) fits it at each corner with
+model/fit.py from block simulations of that corner on the extracted core: the
+open-loop core with GSH and GPR apart, a DC sweep of the pair, two tones at IN
+and at GPR with the loop open, the feedback resistors and capacitors alone, and
+a .noise run. It never reads the closed-loop S21 or two-tone it is compared
+with. The bench runs the extracted core's two-tone deck at the same corner and
+prints both IIP3 figures (model_iip3_error). The planted RD2 fault is entered twice,
 once on spec:s21 and once on the model's model_s11, so the circuit fault also
 moves a figure of the model.
 
