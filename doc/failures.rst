@@ -340,3 +340,32 @@ found none at slow_cold with the start-up device disabled, so the planted
 start-up fault read as an error rather than a failure. Both decks now set
 nodes of the bias core (and the noise deck G and IN) to their working levels
 before the operating point.
+
+Model IIP3 above the transistors'
+---------------------------------
+The model took its only nonlinearity from a DC sweep of the output pair, one
+saturating cubic shared by every pair current, and its IIP3 read 1.5 to 4.2 dB
+above the extracted core's two-tone at the same corner. At 1.2 GHz the pair's
+tail node carries signal, so the DC cubic does not describe the pair there, the
+input stage distorts as well (more than the pair at fast_hot), and the
+second-order products of both stages return through the two loops as
+third-order ones. The model now carries second- and third-order terms in the
+input device, at node A, in a current from IN to A and in each pair path,
+fitted to two-tone runs of the opened loop, one driven at IN and one at GPR.
+
+Pair current returned through VDDO in the model
+-----------------------------------------------
+With the new terms the model's IIP3 was still 0.68 dB off at slow_cold. The
+model returned the pair's OUT current through VDDO, while in the circuit both
+sides of the pair return through the tail to VSS, so the ground wires carried
+a different current at the fundamental and at 2.4 GHz. Both sides now return
+to VSS, and the error at slow_cold fell to 0.03 dB.
+
+Blocker at twice the tone frequency
+-----------------------------------
+A blocker at exactly 2.4 GHz mixes with the 1.2 GHz tone to a product at 1.2
+GHz, on top of the tone, so the gain read under it depends on the relative
+phase of the two sources (1.82 dB of drop at typical against 2.74 dB with the
+blocker at 2.42 GHz). The blocker bench places the blocker at 2.42 GHz, where
+that product falls at 1.22 GHz and the fit over whole 20 MHz periods separates
+it from the tone.
