@@ -46,14 +46,7 @@ xwvcas_raw vcas_raw VSS cparasitic c=5f
 * vref
 xmpref vref_raw pmos_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; 100 uA
 xmref vref_raw vref_raw vref_source VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; four pair fingers, area for a small offset
-* half of the drop under the vref diode is rhigh, whose resistance rises as it
-* cools, so VREF and the tails' drains stand 28 mV higher at slow_cold, where
-* the output tail sat below its saturation voltage. At the other four corners
-* the wcs and bcs spread of rhigh offsets its temperature term and VREF moves
-* by less than 4 mV, and at ff with bcs passives, 85 C and 1.08 V it stands
-* 35 mV lower.
-xrref vref_source ref_mid VSS rppd w=2u l=8.7u ; 1.15 kohm, with xrref_high 0.23 V at typical, the tail's drop at the diode's lower current density
-xrref_high ref_mid VSS VSS rhigh w=4u l=3.22u ; 1.15 kohm at typical, the half that rises at cold, 13 um2 for a small mismatch
+xrref vref_source VSS VSS rppd w=2u l=17.4u ; 2.27 kohm, 0.23 V, stands in for the tail at the diode's lower current density
 xrvref vref_raw VREF VSS rppd w=0.5u l=38u ; 20 kohm filter
 xcvref VREF VSS cap_cmim w=26u l=26u ; 1 pF
 xwvref_raw vref_raw VSS cparasitic c=5f

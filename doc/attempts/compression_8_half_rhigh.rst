@@ -40,8 +40,12 @@ to VREF. idd_ratio reads 1 at typical and slow_cold, and the start-up fault
 patch still applies. The function, toggle, bias_block, det_block and model
 benches and the other corners of the det and startup benches were not run.
 
-Kept: this is the circuit as built. Every row that was run holds at the five
-corners, with flatness at most 1.26 dB, S11 at most -11.0 dB, mu at least
-1.076, S21 at least 13.97 dB, NF at most 4.35 dB and 19.59 mW at typical. The
-flatness at ff with bcs passives, 85 C and 1.08 V rises from 0.54 to 0.79 dB.
-The compression row is still missed at slow, slow_cold and fast_hot.
+Not kept. Every row that was run holds at the five corners, with flatness at
+most 1.26 dB, S11 at most -11.0 dB, mu at least 1.076, S21 at least 13.97 dB,
+NF at most 4.35 dB and 19.59 mW at typical, and the flatness at ff with bcs
+passives, 85 C and 1.08 V rises from 0.54 to 0.79 dB. The compression row is
+still missed at slow, slow_cold and fast_hot, and the iip3_transistors and
+blocker_desense rows at every corner where they were taken. rhigh is not among
+the passives that the specification names (rsil, rppd and cap_cmim), its noise
+was not checked on a one-resistor .noise deck, and the change closes no row, so
+the circuit keeps its rppd resistor under VREF's diode.

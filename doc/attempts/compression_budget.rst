@@ -13,17 +13,17 @@ current.
 =========  ============  =============  ==============  =====  ================
 Corner     M3 tone (mA)  Into OUT (mA)  Half-tail (mA)  Ratio  Compression (dB)
 =========  ============  =============  ==============  =====  ================
-typical    1.93          1.76           2.90            0.67   -0.45
+typical    1.94          1.77           2.90            0.67   -0.46
 slow       1.54          1.41           2.83            0.54   -0.66
-slow_cold  1.60          1.46           1.87            0.86   -0.93
-fast       1.97          1.78           2.85            0.69   -0.40
-fast_hot   1.55          1.42           3.07            0.50   -0.57
+slow_cold  1.72          1.56           1.80            0.95   -1.10
+fast       1.98          1.79           2.85            0.69   -0.42
+fast_hot   1.55          1.42           3.07            0.51   -0.57
 =========  ============  =============  ==============  =====  ================
 
-The table is taken on the circuit as built, with half of VREF's resistor in
-rhigh (compression attempt 8). Before that change the ratio at slow_cold was
-0.95 (1.72 mA against 1.80 mA) with a compression of -1.10 dB, and the other
-corners read within 0.02 of the table.
+The table is taken on the circuit as built. With half of VREF's resistor in
+rhigh (compression attempt 8, not kept) the ratio at slow_cold falls to 0.86
+(1.60 mA against 1.87 mA) with a compression of -0.93 dB, and the other corners
+read within 0.02 of the table.
 
 - M3 tone and into OUT:
   ``signoff sim signoff/lna.toml tone_current --corner typical,slow,slow_cold,fast,fast_hot --schematic -j 3``
@@ -32,7 +32,7 @@ corners read within 0.02 of the table.
   ``signoff sim signoff/lna.toml compression --corner typical,slow,slow_cold,fast,fast_hot -j 3``
 
 Only slow_cold is over the budget, where the constant-gm core falls to 33 uA
-and the output tail to 3.7 mA. At slow and fast_hot the pair uses about half of
+and the output tail to 3.6 mA. At slow and fast_hot the pair uses about half of
 its half-tail and the row is still missed, so the compression there arises
 ahead of the pair. A copy of the compression deck that also records IN, G and
 node A, run on the schematic outside the project, shows the gain from IN to G
@@ -43,8 +43,8 @@ Reference figures
 -----------------
 
 Compression attempts 5 to 8 compare their figures with these, taken on the
-circuit before those attempts and on the extracted core unless the run is
-marked schematic.
+circuit as built and on the extracted core unless the run is marked
+schematic.
 
 ===============================  =======  =============  =========  ======  ========
 Figure                           typical  slow           slow_cold  fast    fast_hot
