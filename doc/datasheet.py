@@ -35,7 +35,7 @@ MODEL_PARAMETERS = [
     ("gm_f", "S", "replica transconductance folded into S"),
     ("f_f", "Hz", "fold pole"),
     ("gm_x", "S", "replica transconductance into X"),
-    ("v_sat", "V", "saturation voltage of the pair's cubic"),
+    ("v_sat", "V", "limit of the pair paths, v_sat tanh(v / v_sat)"),
     ("c_in", "F", "input capacitance to VSS"),
     ("c_gs", "F", "input device gate-source capacitance"),
     ("c_ga", "F", "input capacitance to node A"),
@@ -49,7 +49,7 @@ MODEL_PARAMETERS = [
     ("e_n", "V/rtHz", "input noise voltage at 1.2 GHz"),
     ("i_n", "A/rtHz", "input noise current at 1.2 GHz"),
 ]
-MODEL_FIGURES = ["s21_model_db", "s21_transistor_db", "s21_err_db", "loop_phase_err_deg", "s11_db", "nf_model_db", "iip3_dbm"]
+MODEL_FIGURES = ["s21_model_db", "s21_transistor_db", "s21_err_db", "loop_phase_err_deg", "s11_db", "nf_model_db", "iip3_dbm", "iip3_transistor_dbm", "iip3_err_db"]
 
 CAP_SPACING = 3.0
 DEVICE_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim")

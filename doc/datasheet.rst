@@ -158,17 +158,35 @@ by doc/plots.py from the same run.
 
 .. include:: linearity.rst
 
-The input-referred 1 dB compression point and IIP3 come from the model, because
-a transistor-level two-tone run and power sweep is too long for every corner.
-The extracted core's own gain at -40, -27 and -20 dBm stands beside the model's
-sweep, so the model's large-signal accuracy can be read from the table.
+IIP3 is taken on the extracted core in every sign-off by the two-tone bench
+(1.2 and 1.22 GHz, -40 dBm a tone, the worse of the two third-order products),
+and the model bench runs the same deck beside the model's own two-tone. The
+input P1dB of the extracted core comes from ``make linearity``, which steps a
+single tone from -40 to -20 dBm, because a power sweep on the transistors is
+too long for every sign-off. The table above gives both figures from that run,
+transistors and model side by side, and the iip3_transistors and
+model_iip3_error rows in the results table give the sign-off's own figures.
 
 The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm) is
-missed at slow, slow_cold and fast_hot on the extracted core, with a worst of
--1.10 dB at slow_cold. Four design attempts are recorded in doc/attempts/. At
-slow_cold the 1.2 GHz tone current into OUT at -27 dBm is 0.89 of the output
-half-tail, so the output pair limits there; at slow and fast_hot it is about
-0.5, and the compression comes from elsewhere in the chain.
+missed at slow, slow_cold and fast_hot, with a worst of -1.10 dB at slow_cold,
+and IIP3 stays below its -12 dBm target at every corner (-18.95 dBm at
+slow_cold). Eight design attempts are recorded in doc/attempts/, with the
+compression budget. At slow_cold the 1.2 GHz tone current in M3 at -27 dBm is
+0.95 of the output half-tail, because the constant-gm reference, and with it
+the output tail, falls at cold. At slow and fast_hot it is about 0.5, and the
+input stage ahead of G compresses first, with node A swinging about 130 mV
+between M9 and M2 at 1.08 V.
+
+Blocking
+--------
+
+A -20 dBm blocker at 2.42 GHz lowers the gain of a -60 dBm tone at 1.2 GHz by
+2.4 to 4.0 dB over the five corners, most at slow_cold (the blocker_desense
+row, from the blocker bench of the same sign-off). The blocker alone asks about
+2.4 mA peak of the output pair, 0.8 to 1.3 of its half-tail, so a receiver
+that must tolerate such an aggressor needs a filter ahead of the amplifier.
+The blocker sits 20 MHz off twice the tone frequency so that its mixing product
+with the tone falls beside the tone and not on it.
 
 Detector
 --------
@@ -181,6 +199,13 @@ detector``. Because the detector is square-law, its rise per dB grows with the
 power, so the least rise is that of the first step from -40 dBm.
 
 .. image:: lna_detector.png
+
+When TEST rises with a tone present, DET needs up to about 390 ns (fast_hot)
+to come within 0.9 mV of its settled value, a tenth of a 1 dB step at the
+bottom of the test range (the det_enable row, at most 500 ns, from the
+det_enable bench of the same sign-off). A tester must therefore wait at least
+500 ns after raising TEST before it reads DET, and the det_settling figure then
+applies to each later change of the input power.
 
 With TEST low the detector draws at most the det_idle_current row's figure, and
 it adds at most the det_nf_cost row's figure to the noise figure.
@@ -317,16 +342,18 @@ The drawn core, 518.5 by 231.2 um, as layout/plot.py draws it.
 Open items
 ----------
 
-Two items stay open, each after its recorded attempts:
+Four items stay open, each after its recorded attempts:
 
 - compression, missed at slow, slow_cold and fast_hot, worst -1.10 dB at
-  slow_cold (four attempts),
+  slow_cold (eight attempts),
+- IIP3 on the transistors, -14.95 to -18.95 dBm against the -12 dBm target
+  (four attempts, those of compression 5 to 8),
+- the blocker's desensitisation, 2.4 to 4.0 dB against the 1 dB target (the
+  same four attempts),
 - the 4.3 dB noise-figure design target at ss with bcs passives, 85 C and
   1.08 V, missed with 4.47 dB on the extracted core, where the specification's
   4.5 dB row holds at the five corners (three attempts).
 
-The transistor two-tone, the model's IIP3 error, the blocker row and the
-detector's enable time are not built yet and stand on the same list.
-
-The stretch rows are printed and gate nothing. IIP3 stays below its -8 dBm
-stretch at every corner.
+The stretch rows are printed and gate nothing. The model's IIP3, which the
+stretch row iip3 reads at -40 dBm a tone, stays below its -8 dBm stretch at
+every corner.

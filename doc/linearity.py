@@ -57,7 +57,7 @@ def transistor_gains(run, corner):
 
 
 def model_figures(run, corner):
-    figures = printed(run / "spec" / "model" / corner / "run.log")
+    figures = printed(run / "spec" / "model" / corner / "command.log")
     missing = [name for name in MODEL_FIGURES if name not in figures]
     if missing:
         raise ValueError(f"model bench at {corner} printed no {missing[0]}")
