@@ -74,7 +74,7 @@ benches/package.spice and benches/board.spice.
 ## Results
 
 Every figure below is from one `signoff run signoff/lna.toml` (signoff 1.6c, run
-on 2026-12-23 on this tree's circuits and benches) with lna_core as drawn and
+on 2026-12-24 on this tree's circuits and benches) with lna_core as drawn and
 extracted (build/extracted/lna_core_merged.spice, each device as its drawn
 finger with m) and the bias, detector, decoupling and pin-protection blocks as
 schematics, at the four locked corners and the project's fifth: typical (tt,
@@ -82,24 +82,30 @@ schematics, at the four locked corners and the project's fifth: typical (tt,
 fast (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The rows
 marked fast temp=85 vdd=1.08 are the project's own at ff with bcs passives.
 In-band figures are taken from 0.4 to 1.7 GHz with both edges as points.
-Mismatch is 40 fixed-seed samples at slow. The rows model_agreement, iip3 and
-model_s11 come from the Verilog-A model, fitted at each corner by the model
+Mismatch is 40 fixed-seed samples at slow. The rows model_agreement, iip3,
+model_s11 and model_iip3_error come from the Verilog-A model, fitted at each corner by the model
 bench. The table is printed by doc/results.py from that run's values.
 
-The run ended in SIGNOFF OPEN with one row open: compression misses at slow,
-slow_cold and fast_hot (worst -1.10 dB at slow_cold). It is on signoff/pending
-with four recorded attempts (doc/attempts/). The stretch row iip3 is printed and
-missed (the model reads -12.4 to -19.0 dBm against -8 dBm); the stretch row
-core_area is the drawn core's bounding box. All three planted faults were
-caught: rd2_to_vss on s21, rd2_to_vss_model on the model's model_s11, and
-startup_gate_vss on startup. signoff/lna_core.toml signs the drawn core off on
-its own with DRC, LVS, core_balance and the replica fault.
+The run ended in SIGNOFF OPEN with three rows open, each on signoff/pending
+with its recorded attempts (doc/attempts/): compression misses at slow,
+slow_cold and fast_hot (worst -1.10 dB at slow_cold, eight attempts),
+iip3_transistors reads -14.95 to -18.95 dBm against its -12 dBm target, and
+blocker_desense 2.39 to 4.03 dB against its 1 dB target (four attempts each,
+those of compression 5 to 8). doc/attempts/compression_budget.rst gives the
+-27 dBm tone current in M3 against the output half-tail at each corner. The
+model's IIP3 agrees with the transistors' within 0.31 dB (model_iip3_error),
+and DET settles within 393 ns of TEST rising (det_enable). The stretch row iip3
+is printed and missed (the model reads -15.3 to -18.9 dBm at -40 dBm a tone
+against -8 dBm); the stretch row core_area is the drawn core's bounding box.
+All three planted faults were caught: rd2_to_vss on s21, rd2_to_vss_model on
+the model's model_s11, and startup_gate_vss on startup. signoff/lna_core.toml
+signs the drawn core off on its own with DRC, LVS, core_balance and the replica
+fault.
 
 signoff/pending also holds the project's own items. The 4.3 dB noise-figure
 target at ss with bcs passives, 85 C and 1.08 V is missed (4.47 dB, three
 recorded attempts), where the specification's 4.5 dB row holds at the five
-corners. The linearity rows on the transistors, the blocker row and the
-detector's enable time are not built yet.
+corners.
 
 | Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -117,17 +123,21 @@ detector's enable time are not built yet.
 | det_settling | at most 200 | ns | 120.5 | 146.3 | 144.7 | 97.96 | 144.7 |
 | function_typical | at least 10 | dB | 16.54 |  |  |  |  |
 | function | at least 10 | dB | 16.54 | 14.81 | 16.1 | 16.62 | 14.9 |
-| model_agreement | at most 0.5 | dB | 0.1404 | 0.08027 | 0.2402 | 0.1417 | 0.1008 |
-| iip3 | at least -8 | dBm | -14.04 | -13.43 | -18.96 | -13.79 | -12.35 |
+| model_agreement | at most 0.5 | dB | 0.0982 | 0.142 | 0.1777 | 0.08303 | 0.09022 |
+| iip3 | at least -8 | dBm | -15.54 | -16.3 | -18.92 | -15.26 | -16.21 |
 | det_nf_cost | at most 0.2 | dB | 0.002481 | 0.004095 | 0.002294 | 0.001775 | 0.004355 |
 | core_area | no limit | um2 |  |  |  |  | 1.199e+05 (the bounding box of lna_core) |
-| model_s11 | at most -8 | dB | -27.33 | -20.02 | -17.06 | -26.36 | -23.87 |
+| model_s11 | at most -8 | dB | -23.7 | -19.84 | -18.36 | -21.78 | -20.67 |
+| model_iip3_error | at most 1 | dB | 0.2297 | 0.1853 | 0.03003 | 0.3063 | 0.1766 |
 | s21_fast_hot | at least 10 | dB |  |  |  |  | 14.7 (fast temp=85 vdd=1.08) |
 | s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.537 (fast temp=85 vdd=1.08) |
 | s11_fast_hot | at most -8 | dB |  |  |  |  | -14.72 (fast temp=85 vdd=1.08) |
 | compression | at least -0.5, at most 0.5 | dB | -0.4607 | -0.6579 | -1.101 | -0.4157 | -0.5748 |
+| iip3_transistors | at least -12 | dBm | -15.31 | -16.49 | -18.95 | -14.95 | -16.03 |
+| blocker_desense | at least -1, at most 1 | dB | 2.739 | 2.477 | 4.028 | 2.466 | 2.388 |
 | test_toggle | at least -0.1, at most 0.1 | dB | -0.003604 | -0.00176 | -0.004233 | -0.003499 | -0.002338 |
 | test_toggle_det | at most 10 | mV | 1.533 | 1.363 | 0.9656 | 1.621 | 1.564 |
+| det_enable | at most 500 | ns | 319.4 | 373 | 345.4 | 263.5 | 393 |
 | vg1_buffer_overshoot | at most 13 | % | 1.731 | 0.1125 | 0.3737 | 2.766 | 1.534 |
 | det_idle_current | at most 1 | uA | 0.001468 | 0.002547 | 3.863e-05 | 0.00122 | 0.07138 |
 
