@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import detector, loop, noise, sparams, tone
+from measure import detector, loop, noise, sparams, tone, tone_current
 from measure.wrdata import read_wrdata
 
 
@@ -161,6 +161,11 @@ def toggle_figures(arguments):
     }
 
 
+def tone_current_bench_figures(arguments):
+    time, vectors = read_wrdata(data_file("tone_current.dat"), tone_current.NAMES)
+    return tone_current.tone_current_figures(time, vectors, arguments.freq, arguments.span)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures from a bench's wrdata file in $SIGNOFF_DIR")
     benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
@@ -224,6 +229,11 @@ def parser():
     bench.add_argument("--det-end", **window, help="DET averaged at the end (s)")
     bench.add_argument("--pin-dbm", type=float, default=-40.0, help="available source power (dBm)")
     bench.set_defaults(measure=toggle_figures)
+
+    bench = benches.add_parser("tone_current", help="tone_current.dat: tone current in the output pair against its half-tail")
+    bench.add_argument("--span", type=float, required=True, help="fit span at the end of the run (s)")
+    bench.add_argument("--freq", type=float, default=1.2e9, help="tone frequency (Hz)")
+    bench.set_defaults(measure=tone_current_bench_figures)
     return top
 
 

@@ -1,10 +1,4 @@
-import argparse
-import os
-import sys
-from pathlib import Path
-
 from measure import detector, tone
-from measure.wrdata import read_wrdata
 
 NAMES = ["m3", "m4", "tail", "out_pin"]
 
@@ -31,24 +25,3 @@ def tone_current_figures(time, vectors, frequency, span):
         "m3_share": amplitude["m3"] / half_tail,
     }
 
-
-def main(argv=None):
-    top = argparse.ArgumentParser(prog="python3 -m measure.tone_current", description="figures from tone_current.dat in $SIGNOFF_DIR")
-    top.add_argument("--span", type=float, required=True, help="fit span at the end of the run (s)")
-    top.add_argument("--freq", type=float, default=1.2e9, help="tone frequency (Hz)")
-    arguments = top.parse_args(argv)
-
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "tone_current.dat"
-    try:
-        time, vectors = read_wrdata(path, NAMES)
-        figures = tone_current_figures(time, vectors, arguments.freq, arguments.span)
-    except ValueError as error:
-        print(f"measure.tone_current: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

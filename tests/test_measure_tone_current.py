@@ -36,7 +36,7 @@ def write(path, time, vectors):
 def run(folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
-        [sys.executable, "-m", "measure.tone_current", *arguments],
+        [sys.executable, "-m", "measure.post", "tone_current", *arguments],
         cwd=ROOT,
         env=environment,
         capture_output=True,
