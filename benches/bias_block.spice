@@ -4,7 +4,7 @@ lna_bias block testbench
 * supply ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
-xbias vdd 0 vbn vbp vcas vref vg1 lna_bias
+xbias vdd 0 vbn vbp vcas vref vg1 in lna_bias
 
 * core decoupling on the bias lines
 xcref vref 0 cap_cmim w=60u l=60u

@@ -13,7 +13,7 @@ rsource source 0 50
 cblock_out out load 100p
 rload load 0 50
 
-xbias vdd 0 vbn vbp vcas vref vg1 lna_bias
+xbias vdd 0 vbn vbp vcas vref vg1 in lna_bias
 xcore in out vdd vddo 0 vbn vbp vcas vref vg1 g g lna_core
 
 .control

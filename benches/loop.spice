@@ -15,7 +15,7 @@ xboard source load in_board out_board tee det_board board
 * lna_top with the G join opened for the probe
 * both loops pass G, so one probe sees the whole feedback
 xcore in out vdd vddo vss vbn vbp vcas vref vg1 gshift gpair lna_core
-xbias vdd vss vbn vbp vcas vref vg1 lna_bias
+xbias vdd vss vbn vbp vcas vref vg1 in lna_bias
 xdet out test_gate det vdd vss vbn lna_det
 xdecap vdd vss lna_decap
 xesd in out test det test_gate vdd vss lna_esd

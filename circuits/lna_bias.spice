@@ -1,4 +1,4 @@
-.subckt lna_bias VDD VSS VBN VBP VCAS VREF VG1
+.subckt lna_bias VDD VSS VBN VBP VCAS VREF VG1 INS
 
 * beta multiplier
 xmpdiode pmos_gate pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 12.5 uA per finger, low overdrive leaves the copies headroom
@@ -51,13 +51,12 @@ xrvref vref_raw VREF VSS rppd w=0.5u l=38u ; 20 kohm filter
 xcvref VREF VSS cap_cmim w=26u l=26u ; 1 pF
 xwvref_raw vref_raw VSS cparasitic c=5f
 
-* vg1 replica
-xmpg1 g1_raw pmos_gate VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 ad=8.16p as=8.16p pd=50.04u ps=50.04u ; 50 uA
-xmg1 g1_raw g1_raw g1_source VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; two input device fingers at its current per finger
-xrg1 g1_source VSS VSS rppd w=2u l=6.4u ; 0.9 kohm, the source node's drop at 50 uA
-xrg1f g1_raw g1_ref VSS rppd w=0.5u l=38u ; 20 kohm filter
+* vg1 reference
+* VG1 is centred on IN's own DC level, which the shunt loop holds equal to X's,
+* so RD2 carries no standing current into the buffer whatever the corner; a
+* replica of M1 missed IN by 14 to 24 mV, which RD2 turned into 84 to 138 uA
+xrg1f INS g1_ref VSS rppd w=0.5u l=95u ; 50 kohm, with the 2 pF a 100 ns filter that keeps the band off the reference and loads IN by 0.004 dB of NF
 xcg1f g1_ref VSS cap_cmim w=36u l=36u ; 2 pF
-xwg1_raw g1_raw VSS cparasitic c=5f
 
 * vg1 buffer
 xmpload buffer_mirror buffer_mirror VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; mirror load
