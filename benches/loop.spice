@@ -17,7 +17,7 @@ xboard source load in_board out_board tee det_board board
 xcore in out vdd vddo vss vbn vbp vcas vref vg1 gshift gpair lna_core
 xbias vdd vss vbn vbp vcas vref vg1 in lna_bias
 xdet out test_gate det vdd vss vbn lna_det
-xdecap vdd vss lna_decap
+xdecap vdd vddo vss lna_decap
 xesd in out test det test_gate vdd vss lna_esd
 
 * probe: series voltage then shunt current

@@ -11,7 +11,7 @@ rmeter det 0 1meg
 xcore in out vdd vddo 0 vbn vbp vcas vref vg1 g g lna_core
 xbias vdd 0 vbn vbp vcas vref vg1 in lna_bias
 xdet out test_gate det vdd 0 vbn lna_det
-xdecap vdd 0 lna_decap
+xdecap vdd vddo 0 lna_decap
 xesd in out test det test_gate vdd 0 lna_esd
 
 * output held at vdd by a choke, load coupled by 1 F

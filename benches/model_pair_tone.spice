@@ -12,7 +12,7 @@ rmeter det 0 1meg
 xcore in out vdd vddo 0 vbn vbp vcas vref vg1 gsh gpr lna_core
 xbias vdd 0 vbn vbp vcas vref vg1 in lna_bias
 xdet out test_gate det vdd 0 vbn lna_det
-xdecap vdd 0 lna_decap
+xdecap vdd vddo 0 lna_decap
 xesd in out test det test_gate vdd 0 lna_esd
 
 * holds at the closed loop's levels

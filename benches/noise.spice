@@ -7,7 +7,7 @@ noise bench: noise figure of lna_top with a 50 ohm source held at 290 K, with an
 .subckt lna_top_nodet IN OUT TEST DET VDD VDDO VSS
 XCORE IN OUT VDD VDDO VSS VBN VBP VCAS VREF VG1 G G lna_core
 XBIAS VDD VSS VBN VBP VCAS VREF VG1 IN lna_bias
-XDECAP VDD VSS lna_decap
+XDECAP VDD VDDO VSS lna_decap
 XESD IN OUT TEST DET TEST_GATE VDD VSS lna_esd
 .ends lna_top_nodet
 

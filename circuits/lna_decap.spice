@@ -1,4 +1,4 @@
-.subckt lna_decap VDD VSS
+.subckt lna_decap VDD VDDO VSS
 
 * eight 7.5 pF cmim sections, 60 pF in all, each inside the kit's 75 um MIM limit
 XC1 VDD n1 cap_cmim w=71u l=71u
@@ -21,4 +21,11 @@ XR5 n5 VSS VSS rsil w=2u l=6.2u  ; 24 ohm
 XR6 n6 VSS VSS rsil w=2u l=6.2u  ; 24 ohm
 XR7 n7 VSS VSS rsil w=2u l=6.2u  ; 24 ohm
 XR8 n8 VSS VSS rsil w=2u l=6.2u  ; 24 ohm
+
+* vddo damping
+* VDDO has one wire and one pad, and the output network's capacitance on it
+* rings with that wire near 6 GHz, inside the output loop. A series RC to VSS
+* near sqrt(L/C) of that resonance damps it and leaves the wire in charge in band.
+XCO1 VDDO no1 cap_cmim w=36u l=36u  ; 2 pF, three times the output network's capacitance on VDDO
+XRO1 no1 VSS VSS rsil w=2u l=10.3u  ; 40 ohm
 .ends lna_decap
