@@ -3,11 +3,12 @@ sp bench: S-parameters of lna_top with package and board, 0.1 to 10 GHz
 .include benches/package.spice
 .include benches/board.spice
 
-* supplies and test pin
+* supplies and test pin, TEST high in test mode
+.param test_high=0
 vsupply vdd_board 0 {vdd}
 vsupplyo vddo_board 0 {vdd}
 vtee tee 0 {vdd}
-vtest test_board 0 0
+vtest test_board 0 {test_high*vdd}
 
 * amplifier on its board
 xpackage in_board out_board vdd_board vddo_board 0 test_board det_board in out vdd vddo vss test det package
@@ -18,9 +19,9 @@ xdut in out test det vdd vddo vss lna_top
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
 vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 
-* start the bias core from its working state; a bare operating point can
+* start the bias core, IN and VG1 from their working levels; a bare operating point can
 * land a mismatch sample on a false solution far outside the supplies
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(in)=0.55 v(xdut.vg1)=0.55
 
 .control
 set num_threads=1
