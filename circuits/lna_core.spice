@@ -41,8 +41,8 @@ XRS10 VDD src10 VSS rppd w=9u l=0.81u  ; 31 ohm, 100 mV of degeneration
 XM11 s VSS d5 VDD sg13_lv_pmos w=2u l=0.13u ad=0.38p as=0.3875p pd=2.38u ps=2.438u m=80  ; common gate, wide for a low V_SG at D5
 
 * shunt feedback
-XM12 x g12 src12 VDD sg13_lv_pmos w=6u l=0.26u ad=1.2p as=1.2p pd=6.88u ps=6.88u m=15  ; 15 times the diode, half the replica tail
-XRS12 VDD src12 VSS rppd w=5u l=1.03u  ; 67 ohm, 100 mV of degeneration
+XM12 x g12 src12 VDD sg13_lv_pmos w=6u l=0.26u ad=1.2p as=1.2p pd=6.88u ps=6.88u m=16  ; 16 times the diode, half the replica tail; the reference runs its cascode at a lower drain voltage than M6 and gives 5 % less than its share
+XRS12 VDD src12 VSS rppd w=5.33u l=1.03u  ; 63 ohm, 100 mV of degeneration
 
 * m12 reference
 * two tail fingers copy the replica tail's current density, so M12 gives half
