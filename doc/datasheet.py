@@ -150,6 +150,66 @@ def startup_table(run):
     return body
 
 
+PACKAGE_NOMINAL = {"l_signal": "1n", "l_supply": "1n", "l_ground": "1n", "c_pad": "80f"}
+PACKAGE_CASES = [
+    ("nominal", {}),
+    ("signal wires 0.7 nH", {"l_signal": "0.7n"}),
+    ("signal wires 1.3 nH", {"l_signal": "1.3n"}),
+    ("supply wires 0.7 nH", {"l_supply": "0.7n"}),
+    ("supply wires 1.3 nH", {"l_supply": "1.3n"}),
+    ("ground wires 0.7 nH", {"l_ground": "0.7n"}),
+    ("ground wires 1.3 nH", {"l_ground": "1.3n"}),
+    ("pads 60 fF", {"c_pad": "60f"}),
+    ("pads 120 fF", {"c_pad": "120f"}),
+    ("every wire 0.7 nH, pads 60 fF", {"l_signal": "0.7n", "l_supply": "0.7n", "l_ground": "0.7n", "c_pad": "60f"}),
+    ("every wire 1.3 nH, pads 120 fF", {"l_signal": "1.3n", "l_supply": "1.3n", "l_ground": "1.3n", "c_pad": "120f"}),
+]
+PACKAGE_RUNS = 81
+
+
+def run_folder(corner, settings):
+    """signoff's folder for a run at a corner with deck parameters, keys in order."""
+    return corner + "".join(f"_{key}_{settings[key]}" for key in sorted(settings))
+
+
+def stability(post):
+    figures = printed(post)
+    return (figures["mu_min"], figures["mu_min_ghz"]), (figures["mu_prime_min"], figures["mu_prime_min_ghz"])
+
+
+def factor_text(value):
+    return f"{value[0]:.3f} at {value[1]:.2f}"
+
+
+def package_tables(run):
+    """mu and mu' least, with frequency, for each spread case and the least of all runs, per corner."""
+    sp = run / "spec" / "sp"
+    tables = []
+    for index, name in enumerate(("mu", "mu'")):
+        body = [["Case"] + [f"{corner} (GHz)" for corner in CORNERS]]
+        for label, change in PACKAGE_CASES:
+            settings = {**PACKAGE_NOMINAL, **change}
+            body.append([label] + [factor_text(stability(sp / run_folder(corner, settings) / "post.log")[index])
+                                   for corner in CORNERS])
+        least_row = [f"least of the {PACKAGE_RUNS} runs"]
+        for corner in CORNERS:
+            folders = sorted(sp.glob(run_folder(corner, {}) + "_c_pad_*"))
+            if len(folders) != PACKAGE_RUNS:
+                raise ValueError(f"{sp}: {len(folders)} package runs at {corner}, expected {PACKAGE_RUNS}")
+            least_row.append(factor_text(min(stability(folder / "post.log")[index] for folder in folders)))
+        body.append(least_row)
+        tables.append(body)
+    return tables
+
+
+def test_mode_table(run):
+    body = [["Corner", "mu least", "at (GHz)", "mu' least", "at (GHz)"]]
+    for corner in CORNERS:
+        mu, mu_prime = stability(run / "spec" / "sp" / run_folder(corner, {"test_high": "1"}) / "post.log")
+        body.append([corner, f"{mu[0]:.3f}", f"{mu[1]:.2f}", f"{mu_prime[0]:.3f}", f"{mu_prime[1]:.2f}"])
+    return body
+
+
 def detector_table(detector):
     corners = ["typical", "slow", "fast"]
     levels = {corner: detector_levels(detector / "spec" / "det_transfer" / corner / "post.log") for corner in corners}
@@ -264,6 +324,19 @@ def main(run, branches, detector, command, branches_command, detector_command):
     text += ["", "Output match and reverse isolation", "----------------------------------", "",
              "Greatest S22 and S12 from 0.4 to 1.7 GHz on the extracted core, from the same run's sp bench.", ""]
     text += table(port_table(run))
+    mu_table, mu_prime_table = package_tables(run)
+    text += ["", "Package tolerance", "-----------------", "",
+             "Least mu from 0.1 to 10 GHz and its frequency, TEST low, with one wire group",
+             "(signal IN OUT TEST DET, supply VDD VDDO, ground VSS) or the pads moved at a time",
+             f"and all together, from the same run's mu_package row, which takes all {PACKAGE_RUNS}",
+             "combinations of 0.7, 1 and 1.3 nH a group and 60, 80 and 120 fF a pad.", ""]
+    text += table(mu_table)
+    text += ["", "Least mu' (the same factor seen from the output) over the same runs:", ""]
+    text += table(mu_prime_table)
+    text += ["", "Test mode", "---------", "",
+             "Least mu and mu' from 0.1 to 10 GHz with TEST high and the nominal package, from",
+             "the same run's mu_test row.", ""]
+    text += table(test_mode_table(run))
     text += ["", "Loop gain", "---------", "",
              "Magnitude of the return ratio at node G, which both loops pass, from the same",
              "run's loop bench.", ""]

@@ -15,7 +15,10 @@ def data_file(name):
 def sp_figures(arguments):
     net = sparams.load_network(data_file("sp.dat"))
     figures = sparams.band_figures(net)
-    figures["mu_min"] = sparams.mu_min(net)
+    figures["mu_min"], mu_hz = sparams.least(net, sparams.mu)
+    figures["mu_min_ghz"] = mu_hz / 1e9
+    figures["mu_prime_min"], mu_prime_hz = sparams.least(net, sparams.mu_prime)
+    figures["mu_prime_min_ghz"] = mu_prime_hz / 1e9
     figures["s21_1g2_db"] = sparams.at_frequency_db(net, 1.2e9)
     return figures
 

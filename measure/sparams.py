@@ -41,19 +41,31 @@ def band_figures(net, f_lo=0.4e9, f_hi=1.7e9):
 
 
 def mu(net):
-    """Edwards-Sinsky stability factor at every frequency."""
-    s11 = net.s[:, 0, 0]
-    s21 = net.s[:, 1, 0]
-    s12 = net.s[:, 0, 1]
-    s22 = net.s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
+    """Edwards-Sinsky stability factor at every frequency, seen from the input."""
+    return _edwards_sinsky(net.s[:, 0, 0], net.s[:, 1, 1], net.s[:, 0, 1] * net.s[:, 1, 0])
+
+
+def mu_prime(net):
+    """The same factor seen from the output (mu')."""
+    return _edwards_sinsky(net.s[:, 1, 1], net.s[:, 0, 0], net.s[:, 0, 1] * net.s[:, 1, 0])
+
+
+def _edwards_sinsky(s_near, s_far, loop):
+    delta = s_near * s_far - loop
     with np.errstate(divide="ignore"):
-        return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+        return (1 - np.abs(s_near) ** 2) / (np.abs(s_far - delta * np.conj(s_near)) + np.abs(loop))
 
 
 def mu_min(net, f_lo=0.1e9, f_hi=10e9):
+    return least(net, mu, f_lo, f_hi)[0]
+
+
+def least(net, factor, f_lo=0.1e9, f_hi=10e9):
+    """Least value of a stability factor over the range, and its frequency in Hz."""
     mask = band_mask(net.frequency.f, f_lo, f_hi)
-    return float(mu(net)[mask].min())
+    values = factor(net)[mask]
+    index = int(np.argmin(values))
+    return float(values[index]), float(net.frequency.f[mask][index])
 
 
 def at_frequency_db(net, f, param=(1, 0)):

@@ -40,3 +40,81 @@ def test_table_rows():
     lines = rst.table([["a", "b"], ["1", "2"]])
     assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
     assert lines[3:] == ["   * - a", "     - b", "   * - 1", "     - 2"]
+
+
+def write_sp_post(folder, mu, mu_ghz, mu_prime, mu_prime_ghz):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(
+        f"s21_min_db = 14.0\nmu_min = {mu}\nmu_min_ghz = {mu_ghz}\n"
+        f"mu_prime_min = {mu_prime}\nmu_prime_min_ghz = {mu_prime_ghz}\n"
+    )
+
+
+def package_run(root, special):
+    """Every package and test-mode folder at 1.2 (5 GHz), except those in special."""
+    levels = {"l_signal": ["0.7n", "1n", "1.3n"], "l_supply": ["0.7n", "1n", "1.3n"],
+              "l_ground": ["0.7n", "1n", "1.3n"], "c_pad": ["60f", "80f", "120f"]}
+    sp = root / "spec" / "sp"
+    for corner in datasheet.CORNERS:
+        for signal in levels["l_signal"]:
+            for supply in levels["l_supply"]:
+                for ground in levels["l_ground"]:
+                    for pad in levels["c_pad"]:
+                        settings = {"l_signal": signal, "l_supply": supply, "l_ground": ground, "c_pad": pad}
+                        name = datasheet.run_folder(corner, settings)
+                        write_sp_post(sp / name, *special.get(name, (1.2, 5.0, 1.3, 5.0)))
+        name = datasheet.run_folder(corner, {"test_high": "1"})
+        write_sp_post(sp / name, *special.get(name, (1.1, 7.0, 1.15, 7.5)))
+    return sp
+
+
+def test_run_folder_names():
+    settings = {"l_signal": "1n", "c_pad": "60f", "l_supply": "1.3n", "l_ground": "0.7n"}
+    assert datasheet.run_folder("fast", settings) == "fast_c_pad_60f_l_ground_0.7n_l_signal_1n_l_supply_1.3n"
+    assert datasheet.run_folder("slow_cold", {"test_high": "1"}) == "slow_cold_test_high_1"
+
+
+def test_package_tables_pick_case_and_least(tmp_path):
+    supply_high = datasheet.run_folder("fast", {**datasheet.PACKAGE_NOMINAL, "l_supply": "1.3n"})
+    mixed_first = datasheet.run_folder("typical", {"l_signal": "0.7n", "l_supply": "1n", "l_ground": "1n", "c_pad": "120f"})
+    mixed_last = datasheet.run_folder("typical", {"l_signal": "1.3n", "l_supply": "1n", "l_ground": "1n", "c_pad": "120f"})
+    later_first = datasheet.run_folder("slow", {"l_signal": "0.7n", "l_supply": "1n", "l_ground": "1n", "c_pad": "120f"})
+    later_last = datasheet.run_folder("slow", {"l_signal": "1.3n", "l_supply": "1n", "l_ground": "1n", "c_pad": "120f"})
+    package_run(tmp_path, {
+        supply_high: (0.9, 6.2, 1.4, 6.3),
+        mixed_first: (1.05, 3.0, 1.3, 5.0), mixed_last: (1.01, 8.0, 1.3, 5.0),
+        later_first: (1.01, 8.0, 1.3, 5.0), later_last: (1.05, 3.0, 1.3, 5.0),
+    })
+    mu, mu_prime = datasheet.package_tables(tmp_path)
+    columns = {corner: 1 + k for k, corner in enumerate(datasheet.CORNERS)}
+    rows = {row[0]: row for row in mu[1:]}
+    assert rows["supply wires 1.3 nH"][columns["fast"]] == "0.900 at 6.20"
+    assert rows["supply wires 1.3 nH"][columns["typical"]] == "1.200 at 5.00"
+    assert rows["nominal"][columns["fast"]] == "1.200 at 5.00"
+    least = rows["least of the 81 runs"]
+    assert least[columns["fast"]] == "0.900 at 6.20"
+    assert least[columns["typical"]] == "1.010 at 8.00"
+    assert least[columns["slow"]] == "1.010 at 8.00"
+    assert {row[0]: row for row in mu_prime[1:]}["supply wires 1.3 nH"][columns["fast"]] == "1.400 at 6.30"
+
+
+def test_test_mode_table(tmp_path):
+    package_run(tmp_path, {"slow_cold_test_high_1": (0.98, 7.25, 1.02, 7.3)})
+    rows = {row[0]: row for row in datasheet.test_mode_table(tmp_path)[1:]}
+    assert rows["slow_cold"] == ["slow_cold", "0.980", "7.25", "1.020", "7.30"]
+    assert rows["fast"] == ["fast", "1.100", "7.00", "1.150", "7.50"]
+
+
+def test_package_tables_refuse_missing_and_garbled_runs(tmp_path):
+    sp = package_run(tmp_path, {})
+    folder = sp / datasheet.run_folder("fast_hot", {"l_signal": "0.7n", "l_supply": "0.7n", "l_ground": "1.3n", "c_pad": "60f"})
+    log = (folder / "post.log").read_text()
+    (folder / "post.log").write_text("mu_min = 1.1\n")
+    with pytest.raises(KeyError):
+        datasheet.package_tables(tmp_path)
+    (folder / "post.log").write_text(log)
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+    with pytest.raises(ValueError, match="80 package runs at fast_hot"):
+        datasheet.package_tables(tmp_path)

@@ -53,10 +53,14 @@ def test_sp_subprocess(tmp_path):
     result = run(tmp_path, "sp")
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "mu_min", "s21_1g2_db"]
+    assert list(printed) == [
+        "s21_min_db", "s21_ripple_db", "s11_max_db", "mu_min", "mu_min_ghz", "mu_prime_min",
+        "mu_prime_min_ghz", "s21_1g2_db",
+    ]
     assert printed["s21_min_db"] == pytest.approx(db(shunt_c_s21(1.7e9)), abs=1e-6)
     assert printed["s21_ripple_db"] == pytest.approx(db(shunt_c_s21(0.4e9)) - db(shunt_c_s21(1.7e9)), abs=1e-6)
     assert printed["mu_min"] == pytest.approx(1.0, abs=1e-6)
+    assert printed["mu_prime_min"] == pytest.approx(1.0, abs=1e-6)
     assert printed["s21_1g2_db"] == pytest.approx(db(shunt_c_s21(1.2e9)), abs=1e-6)
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import skrf
 
-from measure.sparams import at_frequency_db, band_figures, load_network, mu_min
+from measure.sparams import at_frequency_db, band_figures, least, load_network, mu, mu_min, mu_prime
 
 CASES = Path(__file__).parent / "cases"
 Z0 = 50.0
@@ -147,6 +147,26 @@ def test_mu_least_in_both_orders():
     for s22 in ([0.5, 0.8, 0.25], [0.25, 0.8, 0.5]):
         net = network(frequency, 0.3, 5.0, 0.0, [0.99, 0.4, *s22, 0.99])
         assert mu_min(net) == pytest.approx(1 / 0.8)
+
+
+def test_mu_prime_by_hand():
+    # delta = 0.1j - 0.2, so s11 - delta conj(s22) = 0.04 + 0.48j and
+    # s22 - delta conj(s11) = 0.15 - 0.1j
+    net = network([0.1e9, 10e9], 0.5j, 2.0, 0.1, 0.2)
+    assert least(net, mu_prime)[0] == pytest.approx(0.96 / (math.sqrt(0.232) + 0.2), rel=1e-12)
+    assert least(net, mu)[0] == pytest.approx(0.75 / (math.sqrt(0.0325) + 0.2), rel=1e-12)
+
+
+def test_least_frequency_in_both_orders():
+    # unilateral, so mu = 1/|S22| and mu' = 1/|S11|; the 0.99 points fall outside the range
+    frequency = [0.05e9, 0.1e9, 1e9, 5e9, 10e9, 12e9]
+    for s22, s11, mu_hz, mu_prime_hz in (
+        ([0.5, 0.8, 0.25], [0.6, 0.3, 0.2], 5e9, 1e9),
+        ([0.8, 0.5, 0.25], [0.2, 0.3, 0.6], 1e9, 10e9),
+    ):
+        net = network(frequency, [0.99, 0.1, *s11, 0.99], 5.0, 0.0, [0.99, 0.1, *s22, 0.99])
+        assert least(net, mu) == (pytest.approx(1 / 0.8), mu_hz)
+        assert least(net, mu_prime) == (pytest.approx(1 / 0.6), mu_prime_hz)
 
 
 def test_interpolation_on_complex_value():
