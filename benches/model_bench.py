@@ -71,7 +71,7 @@ def block_runs(folder, header, netlist):
     levels = {name: operating_level(log, name) for name in ("g_op", "in_op")}
     simulate(folder / "pair", "model pair run", cells + f".param g_op={levels['g_op']:.6f}\n" + body("model_pair.spice"))
     simulate(folder / "noise", "model noise run", cells + body("model_noise.spice"))
-    schematic = (ROOT / "circuits" / "lna_core.spice").read_text()
+    schematic = "".join((ROOT / "circuits" / name).read_text() for name in ("lna_core.spice", "lna_decap.spice"))
     simulate(folder / "passives", "model passives run", f"{header}\n" + fit.passive_deck(schematic))
     return levels
 

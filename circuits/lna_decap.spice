@@ -26,6 +26,6 @@ XR8 n8 VSS VSS rsil w=2u l=6.2u  ; 24 ohm
 * VDDO has one wire and one pad, and the output network's capacitance on it
 * rings with that wire near 6 GHz, inside the output loop. A series RC to VSS
 * near sqrt(L/C) of that resonance damps it and leaves the wire in charge in band.
-XCO1 VDDO no1 cap_cmim w=36u l=36u  ; 2 pF, three times the output network's capacitance on VDDO
-XRO1 no1 VSS VSS rsil w=2u l=10.3u  ; 40 ohm
+XCVO VDDO vddo_damp cap_cmim w=36u l=36u  ; 2 pF, three times the output network's capacitance on VDDO
+XRVO vddo_damp VSS VSS rsil w=2u l=10.3u  ; 40 ohm
 .ends lna_decap

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure import tone  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
-# passive networks of lna_core, by instance name, as the model sees them
+# passive networks of lna_core and lna_decap, by instance name, as the model sees them
 PASSIVES = {
     "r_f": ["XRF"],
     "c_f": ["XCRF1", "XCRF2", "XCRF3", "XCRF4"],
@@ -25,6 +25,8 @@ PASSIVES = {
     "r_o": ["XRO"],
     "r_sn": ["XRSN"],
     "c_sn": ["XCSN"],
+    "r_vo": ["XRVO"],
+    "c_vo": ["XCVO"],
     "c_g1": ["XCG1A", "XCG1B"],
     "c_isn": ["XCISN"],
     "r_isn": ["XRISN"],

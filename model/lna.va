@@ -10,7 +10,7 @@
 module lna_model(in, out, vddo, vss);
     inout in, out, vddo, vss;
     electrical in, out, vddo, vss;
-    electrical gate, s, x, a, g, d, d2, f, sn, isn, vg1;
+    electrical gate, s, x, a, g, d, d2, f, sn, isn, vg1, vd;
     electrical w1, wa, wd, wg;
 
     // input admittance and noise
@@ -53,6 +53,8 @@ module lna_model(in, out, vddo, vss);
     parameter real c_o = 0.3e-12 from [0:inf);
     parameter real r_sn = 44 from (0:inf);
     parameter real c_sn = 0.7e-12 from (0:inf);
+    parameter real r_vo = 40 from (0:inf);
+    parameter real c_vo = 2e-12 from (0:inf);
 
     // series feedback at s and shunt feedback from x
     parameter real r_f = 4.3 from (0:inf);
@@ -178,6 +180,10 @@ module lna_model(in, out, vddo, vss);
         I(out, vddo) <+ V(out, vddo) * (1 / r_o + g_o) + c_o * ddt(V(out, vddo));
         I(out, sn) <+ V(out, sn) / r_sn;
         I(sn, vddo) <+ c_sn * ddt(V(sn, vddo));
+
+        // VDDO's damping to VSS in lna_decap
+        I(vddo, vd) <+ V(vddo, vd) / r_vo;
+        I(vd, vss) <+ c_vo * ddt(V(vd, vss));
 
         // series loop: replica current folded into s through the fold pole
         I(f, vss) <+ V(f, vss) - fold_pair + ddt(V(f, vss)) / (2 * `M_PI * f_f);

@@ -7,7 +7,8 @@ from model import fit
 
 PASSIVES = {
     "r_f": 4.3, "c_f": 30e-12, "r_d1": 217.0, "c_d1": 0.25e-12, "r_d2": 173.0, "r_ls": 2.07e3,
-    "c_ls": 1.5e-12, "r_o": 552.0, "r_sn": 43.4, "c_sn": 0.73e-12, "c_g1": 15e-12, "c_isn": 0.1e-12, "r_isn": 150.0,
+    "c_ls": 1.5e-12, "r_o": 552.0, "r_sn": 43.4, "c_sn": 0.73e-12, "r_vo": 40.0, "c_vo": 2e-12, "c_g1": 15e-12,
+    "c_isn": 0.1e-12, "r_isn": 150.0,
 }
 
 # a core unlike the fit's starting point by up to a factor of 3

@@ -24,7 +24,8 @@ the core is therefore designed on Magic's capacitance of the drawn fingers.
                                |      ^                                       | D5            | X
                                |      +------ fold M10, M11 ------------------+               |
                                +----------------- RD1||C_D1 ------------------------------------+- RD2 to VG1
- lna_bias: constant-gm core, start-up, VBN VBP VCAS VREF VG1      lna_det: TEST buffer, square-law detector on OUT, DET follower
+ lna_bias: constant-gm core, start-up, VBN VBP VCAS VREF, VG1 at IN's DC level      lna_det: TEST buffer, square-law detector on OUT, DET follower
+ lna_decap: VDD decoupling, damped RC on VDDO
 ```
 
 ## Pins
@@ -36,7 +37,7 @@ the core is therefore designed on Magic's capacitance of the drawn fingers.
 | TEST | input | CMOS, VSS or VDD, with a 100 kohm pull-down on chip | high enables the power detector for production test; low or open is normal operation |
 | DET | output | DC with TEST high, 0.77 to 1.25 V from -40 to -20 dBm at the input over typical, slow and fast; pulled to VSS with TEST low; drives 1 Mohm and 10 pF | detector output, rising with the power at OUT |
 | VDD | supply | 1.08 to 1.32 V | core, bias and detector supply, two bond wires |
-| VDDO | supply | the same level as VDD | return of the output pair's M4 side, kept apart from VDD |
+| VDDO | supply | the same level as VDD | return of the output pair's M4 side, kept apart from VDD, one bond wire, damped on chip |
 | VSS | ground | 0 V | ground, four bond wires |
 
 IN, OUT, TEST and DET each carry the kit's 2 kV diode pair (diodevdd_2kv to
@@ -56,9 +57,9 @@ with the reason the configuration gives.
 | Block | File | Ports |
 |---|---|---|
 | lna_core | circuits/lna_core.spice, layout/lna_core.py | IN OUT VDD VDDO VSS VBN VBP VCAS VREF VG1 GSH GPR |
-| lna_bias | circuits/lna_bias.spice | VDD VSS VBN VBP VCAS VREF VG1 |
+| lna_bias | circuits/lna_bias.spice | VDD VSS VBN VBP VCAS VREF VG1 INS |
 | lna_det | circuits/lna_det.spice | RF TEST DET VDD VSS VBN |
-| lna_decap | circuits/lna_decap.spice | VDD VSS |
+| lna_decap | circuits/lna_decap.spice | VDD VDDO VSS |
 | lna_esd | circuits/lna_esd.spice | IN OUT TEST DET TEST_GATE VDD VSS |
 | lna_top | circuits/lna_top.spice | IN OUT TEST DET VDD VDDO VSS |
 
@@ -68,8 +69,13 @@ join for its probe, which works the same on a drawn and extracted core. The
 loop bench, the noise bench's copy without the detector and the model's block
 decks instantiate lna_esd like lna_top, so every deck sees the pin diodes.
 
+lna_bias takes IN's DC level at INS through 50 kohm and 2 pF and holds VG1 at
+it, so RD2 carries no standing current.
+
 The pads, bond wires, dc blocks, bias tee and meter are bench models in
-benches/package.spice and benches/board.spice.
+benches/package.spice and benches/board.spice. Each wire group's inductance
+(l_signal, l_supply, l_ground) and the pad capacitance (c_pad) are deck
+parameters, 1 nH and 80 fF by default.
 
 ## Results
 
