@@ -134,8 +134,8 @@ set ramp_core = $&core_branch_ua
 
 * amplifier held
 * The amplifier is switched off for the analyses below and its IN level and RD2
-* current are held, because an operating point of the whole amplifier does not
-* converge reliably at the cold corners.
+* current are held, because an operating point of the whole amplifier can fail
+* to converge at the cold corners.
 let source_load = ird2 + 100u
 let sink_load = ird2 - 100u
 let step_load = ird2 + 20u

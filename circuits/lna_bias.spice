@@ -59,13 +59,13 @@ xrg1f INS g1_ref VSS rppd w=0.5u l=95u ; 50 kohm, with the 2 pF a 100 ns filter 
 xcg1f g1_ref VSS cap_cmim w=36u l=36u ; 2 pF
 
 * vg1 buffer
-xmtail buffer_tail nbias VSS VSS sg13_lv_nmos w=1.75u l=0.5u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u ; 12.5 uA, a twelfth of the output current, and low gm keeps the miller cap small
+xmtail buffer_tail nbias VSS VSS sg13_lv_nmos w=1.75u l=0.5u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u ; 15 uA, low gm keeps the miller cap small
 xmsensea buffer_mirror g1_drive buffer_tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=10.2p as=10.2p pd=62.04u ps=62.04u ; weak inversion for a low V_GS that leaves the tail saturated, area for offset
 xmsenseb buffer_out1 g1_ref buffer_tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=10.2p as=10.2p pd=62.04u ps=62.04u ; matches xmsensea
 xmpload buffer_mirror buffer_mirror VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u ; wide for a V_SG that leaves the pair saturated at 1.08 V, long for gain
 xmpcopy buffer_out1 buffer_mirror VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u ; matches xmpload
-xmpullup_out g1_drive buffer_out1 VDD VDD sg13_lv_pmos w=192u l=1u ng=24 ad=35.36p as=35.36p pd=216.84u ps=216.84u ; 150 uA, 24 times the mirror load at 24 times its current, so both input drains sit alike
-xmsink g1_drive nbias VSS VSS sg13_lv_nmos w=15u l=0.5u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u ; three tail fingers, tracks the tail and takes a 100 uA push into VG1 at the cold corners
+xmpullup_out g1_drive buffer_out1 VDD VDD sg13_lv_pmos w=168u l=1u ng=21 ad=29.92p as=29.92p pd=183.48u ps=183.48u ; 150 uA, 21 times the mirror load at 21 times its current, so both input drains sit alike
+xrsink g1_drive VSS VSS rppd w=1u l=14u ; 3.7 kohm, 150 uA at the VG1 level, of which a 100 uA push into VG1 leaves a third. A sink fed from nbias fails to converge on the whole amplifier at the cold corners.
 xccomp buffer_out1 comp_zero cap_cmim w=58u l=58u ; 5 pF miller compensation, crossover near 5 MHz against the 20 pF on vg1
 xrzero comp_zero g1_drive VSS rppd w=0.5u l=4.6u ; 2.5 kohm, puts the miller zero in the left half-plane near the load pole
 xrvg1 g1_drive VG1 VSS rppd w=20u l=0.6u ; 11 ohm filter, inside the 100 ohm load budget
