@@ -19,13 +19,13 @@ xdut in out test det vdd vddo vss lna_top
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
 vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 
-* start the bias core, IN and VG1 from their working levels; a bare operating point can
+* start the bias core from its working state; a bare operating point can
 * land a mismatch sample on a false solution far outside the supplies
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(in)=0.55 v(xdut.vg1)=0.55
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e9
 sp lin 199 1e8 1e10
 set wr_singlescale
 set wr_vecnames
