@@ -41,7 +41,7 @@ XRS10 VDD src10 VSS rppd w=9u l=0.81u  ; 31 ohm, 100 mV of degeneration
 XM11 s VSS d5 VDD sg13_lv_pmos w=2u l=0.13u ad=0.38p as=0.3875p pd=2.38u ps=2.438u m=80  ; common gate, wide for a low V_SG at D5
 
 * shunt feedback
-XM12 x g12 src12 VDD sg13_lv_pmos w=6u l=0.26u ad=1.2p as=1.2p pd=6.88u ps=6.88u m=15  ; 15 times the diode, half the replica tail
+XM12 x g12 src12 VDD sg13_lv_pmos w=12u l=0.26u ad=2.4p as=2.4p pd=12.88u ps=12.88u m=15  ; 15 times the diode, half the replica tail; 12 um units run near 8 uA/um, so the diode's V_SG leaves M12C saturated at 1.08 V
 XRS12 VDD src12 VSS rppd w=5u l=1.03u  ; 67 ohm, 100 mV of degeneration
 
 * m12 reference
@@ -49,8 +49,8 @@ XRS12 VDD src12 VSS rppd w=5u l=1.03u  ; 67 ohm, 100 mV of degeneration
 * the tail at every corner and G settles at VREF
 XM12N r12 VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=2  ; two tail fingers, 1/30 of M8
 XM12C p12 VREF r12 VSS sg13_lv_nmos w=2u l=0.13u ad=0.38p as=0.68p pd=2.38u ps=4.34u m=2  ; two pair fingers, hold r12 at the tail's level
-XM12D p12 p12 src12d VDD sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1  ; a 6 um unit, low enough V_SG to leave M12C saturated at 1.08 V
-XRS12D VDD src12d VSS rppd w=1u l=4u  ; 1.1 kohm, the unit's degeneration and 10 mV more than M12's, which makes up the reference's shortfall from its cascode's lower drain voltage
+XM12D p12 p12 src12d VDD sg13_lv_pmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1  ; one 12 um unit
+XRS12D VDD src12d VSS rppd w=1u l=3.6u  ; 1 kohm, the unit's degeneration
 XR12F p12 g12 VSS rppd w=0.5u l=38u  ; 20 kohm, with C12F filters the diode's noise
 XC12F g12 VDD cap_cmim w=30u l=30u  ; 1.4 pF, pole near 6 MHz
 * rd1 and rd2 from one 0.87 kohm unit bar, four and five in parallel, so rho tracks
