@@ -56,7 +56,7 @@ Pins
    * - VDDO
      - supply
      - the same level as VDD
-     - return of the output pair's M4 side
+     - return of the output pair's M4 side, one bond wire, damped to VSS on chip
    * - VSS
      - ground
      - 0 V
@@ -217,6 +217,20 @@ The amplifier's two loops both pass node G, so a single probe at G gives the
 whole loop gain. The phase_margin and mu rows in the table above give its
 margins. The loop gain and phase at every corner are drawn below from the same
 run's loop bench.
+
+The amplifier is unconditionally stable from 0.1 to 10 GHz with the nominal
+package (row mu), over the assembly's spread (row mu_package) and with TEST
+high (row mu_test). mu_package takes every combination of each wire group at
+0.7, 1 and 1.3 nH (signal IN OUT TEST DET, supply VDD VDDO, ground VSS, each
+wire's resistance following its inductance at a Q of 20 at 1.2 GHz) and the
+pads at 60, 80 and 120 fF, 81 cases at each corner, so every group moves on its
+own and all together. The package tolerance and test mode tables under
+Characteristics give the least mu and mu' of each case with its frequency.
+
+VDDO has one bond wire and one pad, and the output network (RO and the output
+snubber) returns to it, so the wire would ring with the capacitance on VDDO
+near 6 GHz inside the output loop. lna_decap damps VDDO to VSS with 2 pF in
+series with 40 ohm of rsil. A second VDDO wire is not needed.
 
 .. image:: lna_loop.png
 

@@ -138,8 +138,10 @@ fingers sat at a drain voltage of 0.44 V at fast while the tails sat at 0.17 V,
 and M3 carried 42.6 %. Two pair fingers at VREF (M12C) now hold the reference
 fingers at the tail node's level. With a 4 um PMOS unit as the diode, its V_SG
 of 0.81 V at slow left M12C only 56 mV and M3 carried 56.8 % at ss with bcs
-passives, 85 C and 1.08 V. The unit of M12 and its diode is now 6 um, and M3
-carries 47 to 54 % at the five corners and the four crossings.
+passives, 85 C and 1.08 V. The unit of M12 and its diode became 6 um. That
+split was read on the schematic with the replica VG1 and at typical, slow and
+fast only, and it did not hold at slow_cold (see the output pair at slow_cold
+below).
 
 Tails below saturation
 ----------------------
@@ -369,3 +371,61 @@ phase of the two sources (1.82 dB of drop at typical against 2.74 dB with the
 blocker at 2.42 GHz). The blocker bench places the blocker at 2.42 GHz, where
 that product falls at 1.22 GHz and the fit over whole 20 MHz periods separates
 it from the tone.
+
+VDDO wire inside the output loop
+--------------------------------
+RO and the output snubber return to VDDO, which has one bond wire and one pad,
+so that wire rang with the capacitance on VDDO near 6 GHz inside the output
+loop. Stability rested on the nominal wire and pad: at fast, mu fell to 0.978
+with the VDDO wire at 1.05 nH, 0.490 at 1.3 nH and 0.872 with the VDDO pad at
+120 fF, and mu' was 1.010 at 6.2 GHz with the nominal package. lna_decap now
+damps VDDO to VSS with 2 pF in series with 40 ohm of rsil, near sqrt(L/C) of
+that resonance, and the wire still carries VDDO's current in band. The damping
+costs 0.02 dB of S21 at fast_hot and 1.7 GHz. Row mu_package holds mu above 1
+over 81 combinations of the wire groups and pads at every corner.
+
+Stability with the detector enabled
+-----------------------------------
+With TEST high and the nominal package, mu fell to 0.980 at slow_cold (7.25
+GHz) and 0.963 at fast (6.2 GHz), the enabled detector's load at OUT moving
+the same VDDO resonance. With VDDO damped, row mu_test reads 1.185 or more at
+every corner, least within the band.
+
+VG1 buffer starved by RD2
+-------------------------
+VG1 came from a replica of M1, which missed IN's DC level by 14 to 24 mV, so
+RD2 returned 84 uA (typical) to 138 uA (fast) from X into VG1, about twice the
+buffer's standing sink. At fast the output device carried 3.1 uA and VG1 sat
+24 mV above its reference. The block bench left RD2 out, so its overshoot row
+was taken on a buffer that regulated. VG1's reference is now IN's own DC
+level through 50 kohm and 2 pF, which the shunt loop holds equal to X's, so
+RD2 carries no standing current. The buffer itself had a systematic offset of
+9 to 23 mV, because its pseudo-differential input devices had no tail and its
+mirror diode needed 0.84 to 0.9 V at their current, which put one input device
+in triode at slow_cold. It is now a tailed pair with a low-V_SG mirror and a
+Miller-compensated output device of 150 uA design current. VG1 sits within 1.6
+mV of IN at every corner and crossing, and the block bench loads VG1 with the
+amplifier's own RD2 current (rows vg1_buffer_current and vg1_buffer_overshoot).
+
+Output pair at slow_cold
+------------------------
+M3 carried 58.7 % of the output tail at slow_cold (2.11 mA against 1.48 mA),
+outside the 45 to 55 % of core_balance, which then ran at typical, slow and
+fast only. RD2 took 78 uA more from X there, and M12's reference gave 44 % of
+the replica tail, because its diode's V_SG at ss left the cascode M12C 0.08 to
+0.24 V of drain voltage, so the reference fingers sat below the tail's drain
+voltage. With RD2's standing current gone, the reference still gave 39.5 % at
+ss with bcs passives, 85 C and 1.08 V, where M3 carried 58.4 % and the noise
+figure read 4.62 dB. M12 and its diode are now made of 12 um units at half the
+current density, which leaves M12C saturated, and core_balance runs at the
+five corners.
+
+Nodeset on IN and the S-parameters
+----------------------------------
+A nodeset on IN and VG1 in the sp bench brought every package case's operating
+point to convergence, but at slow_cold the S-parameters taken after it read
+S21 0.65 dB low against the same operating point reached without that nodeset
+and against the function bench's transient gain. The sp bench keeps its
+nodeset on the bias core only and converges the package cases with rshunt of
+1 Gohm on every node, which moves S21 by less than 0.02 dB.
+

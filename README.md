@@ -246,7 +246,7 @@ on it. Several of the larger remaining pairs join the terminals of one device
 | d5 | 137 |
 | OUT | 101 |
 
-signoff/lna_core.toml signs the core off on its own at typical, slow and fast.
+signoff/lna_core.toml signs the core off on its own at the five corners.
 Its one row, core_balance, runs benches/core_block.spice on the extracted core
 with the schematic bias block and takes the share of the output tail that flows
 into OUT against VDDO, which must lie between 45 and 55%. The configuration
