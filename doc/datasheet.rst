@@ -168,20 +168,21 @@ transistors and model side by side, and the iip3_transistors and
 model_iip3_error rows in the results table give the sign-off's own figures.
 
 The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm) is
-missed at slow, slow_cold and fast_hot, with a worst of -1.10 dB at slow_cold,
-and IIP3 stays below its -12 dBm target at every corner (-18.95 dBm at
-slow_cold). Eight design attempts are recorded in doc/attempts/, with the
-compression budget. At slow_cold the 1.2 GHz tone current in M3 at -27 dBm is
-0.95 of the output half-tail, because the constant-gm reference, and with it
-the output tail, falls at cold. At slow and fast_hot it is about 0.5, and the
-input stage ahead of G compresses first, with node A swinging about 130 mV
-between M9 and M2 at 1.08 V.
+missed at every corner, with a worst of -1.25 dB at slow_cold and -0.55 dB at
+typical, and IIP3 stays below its -12 dBm target at every corner (-19.60 dBm
+at slow_cold). Eight design attempts are recorded in doc/attempts/, with the
+compression budget, all taken while M3 carried up to 58.7 % of the output
+tail. With the pair split evenly, M3 carries less standing current and its
+tone current at -27 dBm reaches the edge of its half-tail sooner. At slow_cold
+the constant-gm reference, and with it the output tail, falls at cold. At slow
+and fast_hot the input stage ahead of G compresses first as well, with node A
+swinging about 130 mV between M9 and M2 at 1.08 V.
 
 Blocking
 --------
 
 A -20 dBm blocker at 2.42 GHz lowers the gain of a -60 dBm tone at 1.2 GHz by
-2.4 to 4.0 dB over the five corners, most at slow_cold (the blocker_desense
+2.4 to 4.3 dB over the five corners, most at slow_cold (the blocker_desense
 row, from the blocker bench of the same sign-off). The blocker alone asks about
 2.4 mA peak of the output pair, 0.8 to 1.3 of its half-tail, so a receiver
 that must tolerate such an aggressor needs a filter ahead of the amplifier.
@@ -288,8 +289,9 @@ extracted core's two-tone deck at the same corner and level, and
 model_iip3_error holds the two IIP3 figures within 1 dB. The model has no reverse path, so
 its S12 is zero, and it carries neither the detector nor the supply pins. Its
 two noise sources are uncorrelated. With a 50 ohm source its noise figure at
-1.2 GHz (nf_model_db in the model table) reads 0.02 to 0.09 dB below the
-extracted core's at the same corner, from the noise bench of the same run.
+1.2 GHz (nf_model_db in the model table) reads within 0.07 dB of the
+extracted core's at the same corner (0.002 dB above it at slow_cold, up to 0.07
+dB below it at slow), from the noise bench of the same run.
 
 Views
 -----
@@ -351,22 +353,22 @@ Read back with scikit-rf they give the sp bench's own figures:
 
 .. image:: lna_core_layout.png
 
-The drawn core, 518.5 by 231.2 um, as layout/plot.py draws it.
+The drawn core, 518.5 by 237.2 um, as layout/plot.py draws it.
 
 Open items
 ----------
 
 Four items stay open, each after its recorded attempts:
 
-- compression, missed at slow, slow_cold and fast_hot, worst -1.10 dB at
-  slow_cold (eight attempts),
-- IIP3 on the transistors, -14.95 to -18.95 dBm against the -12 dBm target
+- compression, missed at every corner, worst -1.25 dB at slow_cold (eight
+  attempts),
+- IIP3 on the transistors, -16.07 to -19.60 dBm against the -12 dBm target
   (four attempts, those of compression 5 to 8),
-- the blocker's desensitisation, 2.4 to 4.0 dB against the 1 dB target (the
+- the blocker's desensitisation, 2.4 to 4.3 dB against the 1 dB target (the
   same four attempts),
 - the 4.3 dB noise-figure design target at ss with bcs passives, 85 C and
-  1.08 V, missed with 4.47 dB on the extracted core, where the specification's
-  4.5 dB row holds at the five corners (three attempts).
+  1.08 V, missed with 4.49 dB on the extracted core, where the specification's
+  4.5 dB row holds at the five corners and at that crossing (three attempts).
 
 The stretch rows are printed and gate nothing. The model's IIP3, which the
 stretch row iip3 reads at -40 dBm a tone, stays below its -8 dBm stretch at

@@ -18,6 +18,17 @@ def limit_text(spec):
     return ", ".join(parts) or "no limit"
 
 
+def worst_at_corner(spec, found, corner):
+    """The worst of a row's values over its deck parameters at one corner, with their count."""
+    cases = [value for where, value in found.items() if where.split(" ")[0] == corner]
+    if not cases:
+        return ""
+    value = min(cases) if "min" in spec else max(cases)
+    if len(cases) == 1:
+        return f"{value:.4g}"
+    return f"{value:.4g} (least of {len(cases)})" if "min" in spec else f"{value:.4g} (greatest of {len(cases)})"
+
+
 def main(values_path):
     limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
     own = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
@@ -42,6 +53,8 @@ def main(values_path):
             cells = ["", f"{min(samples):.2f} to {max(samples):.2f} ({len(samples)} samples)"] + [""] * (len(CORNERS) - 2)
         elif not found:
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+        elif "at" in spec and "corners" not in spec:
+            cells = [worst_at_corner(spec, found, corner) for corner in CORNERS]
         elif not any(corner in found for corner in CORNERS):
             cells = [""] * (len(CORNERS) - 1) + [", ".join(f"{v:.4g} ({k})" for k, v in found.items())]
         else:

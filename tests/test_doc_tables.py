@@ -118,3 +118,16 @@ def test_package_tables_refuse_missing_and_garbled_runs(tmp_path):
     folder.rmdir()
     with pytest.raises(ValueError, match="80 package runs at fast_hot"):
         datasheet.package_tables(tmp_path)
+
+
+def test_results_worst_over_deck_parameters_in_either_order():
+    import results
+    found = {"fast c_pad=60f": 1.2, "fast c_pad=120f": 1.12, "slow_cold c_pad=60f": 1.18, "slow_cold c_pad=120f": 1.19}
+    assert results.worst_at_corner({"min": 1}, found, "fast") == "1.12 (least of 2)"
+    assert results.worst_at_corner({"min": 1}, dict(reversed(list(found.items()))), "fast") == "1.12 (least of 2)"
+    assert results.worst_at_corner({"min": 1}, found, "slow_cold") == "1.18 (least of 2)"
+    assert results.worst_at_corner({"max": -8}, {"slow a=1": -9.0, "slow a=2": -8.5}, "slow") == "-8.5 (greatest of 2)"
+    assert results.worst_at_corner({"min": 1}, found, "typical") == ""
+    assert results.worst_at_corner({"min": 1}, {"slow test_high=1": 1.185}, "slow") == "1.185"
+    # a corner whose name starts another's is not taken for it
+    assert results.worst_at_corner({"min": 1}, {"fast_hot c_pad=60f": 0.9}, "fast") == ""

@@ -93,69 +93,76 @@ model_s11 and model_iip3_error come from the Verilog-A model, fitted at each cor
 bench. The table is printed by doc/results.py from that run's values.
 
 The run ended in SIGNOFF OPEN with three rows open, each on signoff/pending
-with its recorded attempts (doc/attempts/): compression misses at slow,
-slow_cold and fast_hot (worst -1.10 dB at slow_cold, eight attempts),
-iip3_transistors reads -14.95 to -18.95 dBm against its -12 dBm target, and
-blocker_desense 2.39 to 4.03 dB against its 1 dB target (four attempts each,
-those of compression 5 to 8). doc/attempts/compression_budget.rst gives the
--27 dBm tone current in M3 against the output half-tail at each corner. The
-model's IIP3 agrees with the transistors' within 0.31 dB (model_iip3_error),
-and DET settles within 393 ns of TEST rising (det_enable). The stretch row iip3
-is printed and missed (the model reads -15.3 to -18.9 dBm at -40 dBm a tone
-against -8 dBm); the stretch row core_area is the drawn core's bounding box.
-All three planted faults were caught: rd2_to_vss on s21, rd2_to_vss_model on
-the model's model_s11, and startup_gate_vss on startup. signoff/lna_core.toml
-signs the drawn core off on its own with DRC, LVS, core_balance and the replica
-fault.
+with its recorded attempts (doc/attempts/): compression misses at every corner
+(worst -1.25 dB at slow_cold, eight attempts), iip3_transistors reads -16.07
+to -19.60 dBm against its -12 dBm target, and blocker_desense 2.42 to 4.30 dB
+against its 1 dB target (four attempts each, those of compression 5 to 8).
+All three moved with the output pair's even split (core_balance), as
+signoff/pending says. The amplifier is unconditionally stable over the
+package's spread (mu_package, 81 combinations of wire groups at 0.7, 1 and 1.3
+nH and pads at 60, 80 and 120 fF at each corner, least 1.120 at fast) and with
+TEST high (mu_test, least 1.185). The VG1 buffer carries 123 to 168 uA against
+its 150 uA design current (vg1_buffer_current). The model's IIP3 agrees with
+the transistors' within 0.14 dB (model_iip3_error), and DET settles within 393
+ns of TEST rising (det_enable). The stretch row iip3 is printed and missed
+(the model reads -16.2 to -19.7 dBm at -40 dBm a tone against -8 dBm); the
+stretch row core_area is the drawn core's bounding box. All three planted
+faults were caught: rd2_to_vss on s21, rd2_to_vss_model on the model's
+model_s11, and startup_gate_vss on startup. signoff/lna_core.toml signs the
+drawn core off on its own at the five corners with DRC, LVS, core_balance
+(48.6 to 53.2 %) and the replica fault.
 
 signoff/pending also holds the project's own items. The 4.3 dB noise-figure
-target at ss with bcs passives, 85 C and 1.08 V is missed (4.47 dB, three
+target at ss with bcs passives, 85 C and 1.08 V is missed (4.49 dB, three
 recorded attempts), where the specification's 4.5 dB row holds at the five
-corners.
+corners and at that crossing.
 
 | Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| s21 | at least 10 | dB | 15.98 | 14.04 | 15.22 | 16.03 | 13.97 |
-| s21_flatness | at most 1.5 | dB | 0.6185 | 0.9251 | 1.025 | 0.7378 | 1.259 |
-| s11 | at most -8 | dB | -21.78 | -12.57 | -10.21 | -20.17 | -16.41 |
-| nf | at most 4.5 | dB | 3.541 | 4.345 | 3.201 | 3.044 | 4.242 |
-| s21_mismatch | at least -1, at most 1 | dB |  | -0.42 to 0.31 (40 samples) |  |  |  |
-| phase_margin | at least 55 | deg | 96.72 | 124.9 | 108.4 | 93.66 | 114.5 |
-| mu | at least 1 |  | 1.159 | 1.155 | 1.092 | 1.095 | 1.191 |
+| s21 | at least 10 | dB | 16.02 | 14.27 | 15.31 | 15.94 | 13.85 |
+| s21_flatness | at most 1.5 | dB | 0.5915 | 0.8803 | 1.118 | 0.6079 | 1.322 |
+| s11 | at most -8 | dB | -18.03 | -11.3 | -8.779 | -18.27 | -14.51 |
+| nf | at most 4.5 | dB | 3.564 | 4.341 | 3.214 | 3.103 | 4.265 |
+| s21_mismatch | at least -1, at most 1 | dB |  | -0.33 to 0.37 (40 samples) |  |  |  |
+| phase_margin | at least 55 | deg | 97 | 122.3 | 107.2 | 97.5 | 115.4 |
+| mu | at least 1 |  | 1.188 | 1.19 | 1.182 | 1.2 | 1.191 |
 | startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 | 1 |
-| power | at most 20 | mW | 19.56 |  |  |  |  |
+| power | at most 20 | mW | 19.57 |  |  |  |  |
 | det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 |
-| det_slope | at least 2 | mV/dB | 9.21 | 5.936 | 8.956 | 9.28 | 6.116 |
-| det_settling | at most 200 | ns | 120.5 | 146.3 | 144.7 | 97.96 | 144.7 |
-| function_typical | at least 10 | dB | 16.54 |  |  |  |  |
-| function | at least 10 | dB | 16.54 | 14.81 | 16.1 | 16.62 | 14.9 |
-| model_agreement | at most 0.5 | dB | 0.0982 | 0.142 | 0.1777 | 0.08303 | 0.09022 |
-| iip3 | at least -8 | dBm | -15.54 | -16.3 | -18.92 | -15.26 | -16.21 |
-| det_nf_cost | at most 0.2 | dB | 0.002481 | 0.004095 | 0.002294 | 0.001775 | 0.004355 |
-| core_area | no limit | um2 |  |  |  |  | 1.199e+05 (the bounding box of lna_core) |
-| model_s11 | at most -8 | dB | -23.7 | -19.84 | -18.36 | -21.78 | -20.67 |
-| model_iip3_error | at most 1 | dB | 0.2297 | 0.1853 | 0.03003 | 0.3063 | 0.1766 |
-| s21_fast_hot | at least 10 | dB |  |  |  |  | 14.7 (fast temp=85 vdd=1.08) |
-| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.537 (fast temp=85 vdd=1.08) |
-| s11_fast_hot | at most -8 | dB |  |  |  |  | -14.72 (fast temp=85 vdd=1.08) |
-| compression | at least -0.5, at most 0.5 | dB | -0.4607 | -0.6579 | -1.101 | -0.4157 | -0.5748 |
-| iip3_transistors | at least -12 | dBm | -15.31 | -16.49 | -18.95 | -14.95 | -16.03 |
-| blocker_desense | at least -1, at most 1 | dB | 2.739 | 2.477 | 4.028 | 2.466 | 2.388 |
-| test_toggle | at least -0.1, at most 0.1 | dB | -0.003604 | -0.00176 | -0.004233 | -0.003499 | -0.002338 |
-| test_toggle_det | at most 10 | mV | 1.533 | 1.363 | 0.9656 | 1.621 | 1.564 |
-| det_enable | at most 500 | ns | 319.4 | 373 | 345.4 | 263.5 | 393 |
-| vg1_buffer_overshoot | at most 13 | % | 1.731 | 0.1125 | 0.3737 | 2.766 | 1.534 |
-| det_idle_current | at most 1 | uA | 0.001468 | 0.002547 | 3.863e-05 | 0.00122 | 0.07138 |
+| det_slope | at least 2 | mV/dB | 9.117 | 6.152 | 9.035 | 8.757 | 5.936 |
+| det_settling | at most 200 | ns | 120.9 | 146.3 | 145.5 | 97.99 | 144.7 |
+| function_typical | at least 10 | dB | 16.56 |  |  |  |  |
+| function | at least 10 | dB | 16.56 | 15.01 | 16.26 | 16.45 | 14.8 |
+| model_agreement | at most 0.5 | dB | 0.08269 | 0.2368 | 0.1797 | 0.05827 | 0.07286 |
+| iip3 | at least -8 | dBm | -16.2 | -16.68 | -19.66 | -16.21 | -16.23 |
+| det_nf_cost | at most 0.2 | dB | 0.002501 | 0.003963 | 0.00227 | 0.001851 | 0.004417 |
+| core_area | no limit | um2 |  |  |  |  | 1.23e+05 (the bounding box of lna_core) |
+| mu_package | at least 1 |  | 1.134 (least of 81) | 1.15 (least of 81) | 1.148 (least of 81) | 1.12 (least of 81) | 1.15 (least of 81) |
+| mu_test | at least 1 |  | 1.192 | 1.192 | 1.185 | 1.193 | 1.193 |
+| model_s11 | at most -8 | dB | -29.74 | -18.28 | -15.83 | -25.28 | -19.57 |
+| model_iip3_error | at most 1 | dB | 0.1366 | 0.0306 | 0.06107 | 0.04375 | 0.01486 |
+| s21_fast_hot | at least 10 | dB |  |  |  |  | 14.71 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.5763 (fast temp=85 vdd=1.08) |
+| s11_fast_hot | at most -8 | dB |  |  |  |  | -13.98 (fast temp=85 vdd=1.08) |
+| compression | at least -0.5, at most 0.5 | dB | -0.5529 | -0.6895 | -1.253 | -0.5938 | -0.6065 |
+| iip3_transistors | at least -12 | dBm | -16.07 | -16.71 | -19.6 | -16.16 | -16.25 |
+| blocker_desense | at least -1, at most 1 | dB | 2.96 | 2.672 | 4.302 | 2.728 | 2.417 |
+| test_toggle | at least -0.1, at most 0.1 | dB | -0.002613 | -0.004511 | -0.003908 | -0.00349 | -0.001714 |
+| test_toggle_det | at most 10 | mV | 1.534 | 1.36 | 0.963 | 1.622 | 1.563 |
+| det_enable | at most 500 | ns | 319.6 | 372.6 | 345.9 | 263.9 | 393 |
+| vg1_buffer_overshoot | at most 13 | % | 0 | 0 | 0 | 0 | 0.001242 |
+| vg1_buffer_current | at least 30 | uA | 152.9 | 140.3 | 146.3 | 167.7 | 122.6 |
+| det_idle_current | at most 1 | uA | 0.001485 | 0.002562 | 5.376e-05 | 0.001238 | 0.0714 |
 
 The loop gain at G, from the same run's loop bench:
 
 | Corner | 0.4 GHz | 1.2 GHz | 1.7 GHz | Phase margin (deg) |
 |---|---|---|---|---|
-| typical | 1.66 | 0.90 | 0.65 | 96.7 |
-| slow | 1.12 | 0.64 | 0.47 | 124.9 |
-| slow_cold | 1.30 | 0.67 | 0.47 | 108.4 |
-| fast | 1.75 | 0.98 | 0.72 | 93.7 |
-| fast_hot | 1.28 | 0.68 | 0.50 | 114.5 |
+| typical | 1.63 | 0.87 | 0.63 | 97.0 |
+| slow | 1.14 | 0.64 | 0.47 | 122.3 |
+| slow_cold | 1.30 | 0.65 | 0.46 | 107.2 |
+| fast | 1.64 | 0.92 | 0.68 | 97.5 |
+| fast_hot | 1.25 | 0.65 | 0.48 | 115.4 |
 
 ![S21, S11 and noise figure at the five corners](doc/lna_curves.png)
 
@@ -221,12 +228,12 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 518.5 by 231.2 um (119,863 um2) |
+| Bounding box | 518.5 by 237.2 um (122,975 um2) |
 | Metal in series with RF | 67 mohm, as the script prints it per layer |
 | DRC, kit deck | no errors |
 | LVS | 56 devices and 12 ports match |
 | MOS devices extracted by Magic | 1021 fingers, merged to 45 groups of identical fingers |
-| Wiring capacitance kept by the merge | 2325 fF of 2325 fF |
+| Wiring capacitance kept by the merge | 2357 fF of 2357 fF |
 
 The wiring capacitance of a net below is the sum of the extracted capacitors
 on it. Several of the larger remaining pairs join the terminals of one device
@@ -235,15 +242,15 @@ on it. Several of the larger remaining pairs join the terminals of one device
 | Net | Wiring capacitance (fF) |
 |---|---|
 | IN | 73 |
-| a | 65 |
-| x | 65 |
-| GSH | 28 |
+| a | 68 |
+| x | 73 |
+| GSH | 30 |
 | GPR | 40 |
 | t5 | 89 |
-| s | 338 |
+| s | 343 |
 | t3 | 171 |
 | d1 | 152 |
-| d5 | 137 |
+| d5 | 140 |
 | OUT | 101 |
 
 signoff/lna_core.toml signs the core off on its own at the five corners.
