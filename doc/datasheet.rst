@@ -260,7 +260,8 @@ holds:
   from IN to node A (the cascode node's products coupled back through the
   input device's gate-drain capacitance) and in each pair path, each a short
   polynomial in its control voltage and that voltage's rate of change,
-- the output resistance RO with the output capacitance and snubber,
+- the output resistance RO with the output capacitance, the snubber and
+  VDDO's damping to VSS,
 - the series loop, the replica current folded into S through a fold pole, with
   RF and its bypass, and the shunt loop, the replica current into X returned to
   IN through RD1 and its lead capacitor and to VG1 through RD2.
@@ -276,7 +277,8 @@ closed-loop S21 it is compared with:
 - two tones at 1.2 and 1.22 GHz at IN with GPR held, and at GPR with IN held,
   both with the loop open at G, whose second- and third-order products give
   the nonlinear terms through a Volterra solution of the model's own network,
-- the feedback resistors and capacitors of lna_core, each simulated alone,
+- the feedback resistors and capacitors of lna_core and VDDO's damping in
+  lna_decap, each simulated alone,
 - a .noise run of the core with its input shorted and open, which gives e_n
   and i_n at 1.2 GHz.
 

@@ -389,7 +389,7 @@ Stability with the detector enabled
 With TEST high and the nominal package, mu fell to 0.980 at slow_cold (7.25
 GHz) and 0.963 at fast (6.2 GHz), the enabled detector's load at OUT moving
 the same VDDO resonance. With VDDO damped, row mu_test reads 1.185 or more at
-every corner, least within the band.
+every corner, and mu' 1.079 or more.
 
 VG1 buffer starved by RD2
 -------------------------

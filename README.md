@@ -182,7 +182,7 @@ model/lna.va is a two-port written as its equations and compiled by OpenVAF: the
 input admittance and noise, the input device with its body effect and cascode
 poles, node A and the level shifter to G, the output and replica pairs as four
 limited paths from G, second- and third-order terms in the input stage and the
-pairs, the output network, and both feedback loops closed through G. The model
+pairs, the output network with VDDO's damping, and both feedback loops closed through G. The model
 bench (benches/model_bench.py, bench model) fits it at each corner with
 model/fit.py from block simulations of that corner on the extracted core: the
 open-loop core with GSH and GPR apart, a DC sweep of the pair, two tones at IN
