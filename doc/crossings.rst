@@ -48,40 +48,40 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - ss_high_hot
    * - s21
      - at least 10
-     - 13.65
-     - 15.64
-     - 15.23
-     - 15.94
+     - 13.75
+     - 15.8
+     - 14.82
+     - 15.96
    * - s21_flatness
      - at most 1.5
-     - 0.4134
-     - 0.7075
-     - 0.5929
-     - 0.5226
+     - 0.393
+     - 0.7311
+     - 0.7396
+     - 0.5139
    * - s11
      - at most -8
-     - -10.94
-     - -12.31
-     - -16.2
-     - -18.15
+     - -10.23
+     - -11.03
+     - -12.75
+     - -19.46
    * - nf
      - at most 4.5
-     - 4.471
-     - 3.099
-     - 3.241
-     - 3.912
+     - 4.49
+     - 3.115
+     - 3.319
+     - 3.927
    * - phase_margin
      - at least 55
-     - 149.9
-     - 117.4
-     - 100
-     - 93.22
+     - 149.3
+     - 115.8
+     - 104.2
+     - 93.21
    * - mu
      - at least 1
-     - 1.154
-     - 1.088
-     - 1.165
-     - 1.174
+     - 1.235
+     - 1.213
+     - 1.183
+     - 1.172
    * - startup
      - at least 0.9, at most 1.1
      - 1
@@ -96,63 +96,69 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 1
    * - det_slope
      - at least 2
-     - 3.713
-     - 7.193
-     - 10.44
-     - 10.55
+     - 3.744
+     - 7.411
+     - 9.489
+     - 10.43
    * - det_settling
      - at most 200
-     - 102.9
+     - 101.2
      - 100.5
-     - 141.3
-     - 143.9
+     - 141.4
+     - 144.6
    * - function
      - at least 10
-     - 14.01
-     - 16.25
-     - 15.75
+     - 14.08
+     - 16.44
+     - 15.45
      - 16.42
    * - compression
      - at least -0.5, at most 0.5
-     - -0.5348 (missed)
-     - -0.8248 (missed)
-     - -0.6606 (missed)
-     - -0.4017
+     - -0.5681 (missed)
+     - -0.8852 (missed)
+     - -0.892 (missed)
+     - -0.474
    * - test_toggle
      - at least -0.1, at most 0.1
-     - -0.0005874
-     - -0.001492
-     - -0.00274
-     - -0.003466
+     - -0.001573
+     - -0.008111
+     - -0.004243
+     - -0.00246
    * - test_toggle_det
      - at most 10
-     - 1.643
-     - 1.222
-     - 1.281
+     - 1.636
+     - 1.217
+     - 1.282
      - 1.675
    * - vg1_buffer_overshoot
      - at most 13
      - 0
-     - 0.0971
-     - 1.769
-     - 1.131
+     - 0
+     - 0
+     - 0.001303
+   * - vg1_buffer_current
+     - at least 30
+     - 173.7
+     - 181.4
+     - 134.5
+     - 148.7
    * - det_idle_current
      - at most 1
-     - 0.002541
-     - 3.598e-05
-     - 0.001222
-     - 0.002976
+     - 0.002556
+     - 5.11e-05
+     - 0.00124
+     - 0.002995
    * - s21_test_floating
      - at least 10
-     - 13.65
-     - 15.64
-     - 15.23
-     - 15.94
+     - 13.75
+     - 15.81
+     - 14.84
+     - 15.97
    * - det_test_floating
      - at most 10
-     - 1.645
-     - 1.224
-     - 1.285
+     - 1.638
+     - 1.218
+     - 1.286
      - 1.68
 
 Design margins
@@ -173,27 +179,27 @@ core.
      - ss_high_hot
    * - nf
      - at most 4.2
-     - 4.471 (missed)
-     - 3.099
-     - 3.241
-     - 3.912
+     - 4.49 (missed)
+     - 3.115
+     - 3.319
+     - 3.927
    * - s21_flatness
      - at most 1.2
-     - 0.4134
-     - 0.7075
-     - 0.5929
-     - 0.5226
+     - 0.393
+     - 0.7311
+     - 0.7396
+     - 0.5139
    * - s11
      - at most -9.5
-     - -10.94
-     - -12.31
-     - -16.2
-     - -18.15
+     - -10.23
+     - -11.03
+     - -12.75
+     - -19.46
 
 Misses
 ------
 
-- compression at ss_bcs_hot: -0.5348
-- compression at ss_bcs_cold: -0.8248
-- compression at ff_wcs_cold: -0.6606
-- nf margin at ss_bcs_hot: 4.471
+- compression at ss_bcs_hot: -0.5681
+- compression at ss_bcs_cold: -0.8852
+- compression at ff_wcs_cold: -0.892
+- nf margin at ss_bcs_hot: 4.49

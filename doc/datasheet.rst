@@ -156,6 +156,12 @@ conditions.
 S21, S11 and the noise figure at the five corners on the extracted core, drawn
 by doc/plots.py from the same run.
 
+The linearity table below was made by ``make linearity`` on the circuit
+before VG1 was centred on IN and the output pair split evenly, when M3
+carried up to 58.7 % of the output tail, and it has not been run again since.
+The compression, iip3_transistors and model_iip3_error rows of the results
+table come from the present circuit.
+
 .. include:: linearity.rst
 
 IIP3 is taken on the extracted core in every sign-off by the two-tone bench

@@ -427,5 +427,7 @@ point to convergence, but at slow_cold the S-parameters taken after it read
 S21 0.65 dB low against the same operating point reached without that nodeset
 and against the function bench's transient gain. The sp bench keeps its
 nodeset on the bias core only and converges the package cases with rshunt of
-1 Gohm on every node, which moves S21 by less than 0.02 dB.
+1 Gohm on every node, which moves S21 by less than 0.02 dB. At the ss_bcs_hot
+crossing, which CI does not run, three of the 81 package cases still find no
+operating point, and which three changes with the convergence options.
 

@@ -328,7 +328,7 @@ and runs `make test`.
 ## Documents
 
 - doc/datasheet.rst: the reference manual for an integrator, with doc/datasheet_results.rst written by `make datasheet`.
-- doc/linearity.rst: gain compression, input P1dB and IIP3 of the extracted core and of the model side by side, written by `make linearity`.
+- doc/linearity.rst: gain compression, input P1dB and IIP3 of the extracted core and of the model side by side, written by `make linearity` (last run on the circuit before the even output-pair split; not run since).
 - doc/attempts/: the recorded attempts behind each item left on signoff/pending.
 - doc/design_review.rst: the review findings, their fixes and what covers them.
 - doc/failures.rst: each design failure met so far, its cause and fix.
