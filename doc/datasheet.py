@@ -1,5 +1,6 @@
 """Write doc/datasheet_results.rst from a signoff run and the branches run."""
 import csv
+import math
 import json
 import sys
 import tomllib
@@ -164,7 +165,11 @@ PACKAGE_CASES = [
     ("every wire 0.7 nH, pads 60 fF", {"l_signal": "0.7n", "l_supply": "0.7n", "l_ground": "0.7n", "c_pad": "60f"}),
     ("every wire 1.3 nH, pads 120 fF", {"l_signal": "1.3n", "l_supply": "1.3n", "l_ground": "1.3n", "c_pad": "120f"}),
 ]
-PACKAGE_RUNS = 81
+
+
+def package_runs():
+    """Runs a corner of the mu_package row, one for each combination of its deck parameters."""
+    return math.prod(len(levels) for levels in specs()["mu_package"]["at"].values())
 
 
 def run_folder(corner, settings):
@@ -184,20 +189,22 @@ def factor_text(value):
 def package_tables(run):
     """mu and mu' least, with frequency, for each spread case and the least of all runs, per corner."""
     sp = run / "spec" / "sp"
+    runs = package_runs()
+    least = {}
+    for corner in CORNERS:
+        folders = sorted(sp.glob(run_folder(corner, {}) + "_c_pad_*"))
+        if len(folders) != runs:
+            raise ValueError(f"{sp}: {len(folders)} package runs at {corner}, expected {runs}")
+        factors = [stability(folder / "post.log") for folder in folders]
+        least[corner] = [min(pair[index] for pair in factors) for index in (0, 1)]
+    cases = {(label, corner): stability(sp / run_folder(corner, {**PACKAGE_NOMINAL, **change}) / "post.log")
+             for label, change in PACKAGE_CASES for corner in CORNERS}
     tables = []
-    for index, name in enumerate(("mu", "mu'")):
+    for index in (0, 1):
         body = [["Case"] + [f"{corner} (GHz)" for corner in CORNERS]]
-        for label, change in PACKAGE_CASES:
-            settings = {**PACKAGE_NOMINAL, **change}
-            body.append([label] + [factor_text(stability(sp / run_folder(corner, settings) / "post.log")[index])
-                                   for corner in CORNERS])
-        least_row = [f"least of the {PACKAGE_RUNS} runs"]
-        for corner in CORNERS:
-            folders = sorted(sp.glob(run_folder(corner, {}) + "_c_pad_*"))
-            if len(folders) != PACKAGE_RUNS:
-                raise ValueError(f"{sp}: {len(folders)} package runs at {corner}, expected {PACKAGE_RUNS}")
-            least_row.append(factor_text(min(stability(folder / "post.log")[index] for folder in folders)))
-        body.append(least_row)
+        for label, _ in PACKAGE_CASES:
+            body.append([label] + [factor_text(cases[label, corner][index]) for corner in CORNERS])
+        body.append([f"least of the {runs} runs"] + [factor_text(least[corner][index]) for corner in CORNERS])
         tables.append(body)
     return tables
 
@@ -328,7 +335,7 @@ def main(run, branches, detector, command, branches_command, detector_command):
     text += ["", "Package tolerance", "-----------------", "",
              "Least mu from 0.1 to 10 GHz and its frequency, TEST low, with one wire group",
              "(signal IN OUT TEST DET, supply VDD VDDO, ground VSS) or the pads moved at a time",
-             f"and all together, from the same run's mu_package row, which takes all {PACKAGE_RUNS}",
+             f"and all together, from the same run's mu_package row, which takes all {package_runs()}",
              "combinations of 0.7, 1 and 1.3 nH a group and 60, 80 and 120 fF a pad.", ""]
     text += table(mu_table)
     text += ["", "Least mu' (the same factor seen from the output) over the same runs:", ""]
