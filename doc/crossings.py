@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["ss_bcs_hot", "ss_bcs_cold", "ff_wcs_cold", "ss_high_hot"]
+CORNERS = ["ss_bcs_hot", "ss_bcs_cold", "ff_wcs_cold", "ff_wcs_hot", "ss_high_hot"]
 CONFIGS = ["signoff/lna.limits.toml", "signoff/lna.toml", "crossings/crossings.toml"]
 
 # schematic margins held before the core is drawn, tighter than the specification
@@ -100,6 +100,7 @@ def main(path, command):
                    ["ss_bcs_hot", "ss", "1.08 V", "85 C", "bcs"],
                    ["ss_bcs_cold", "ss", "1.08 V", "-40 C", "bcs"],
                    ["ff_wcs_cold", "ff", "1.32 V", "-40 C", "wcs"],
+                   ["ff_wcs_hot", "ff", "1.32 V", "85 C", "wcs"],
                    ["ss_high_hot", "ss", "1.32 V", "85 C", "wcs"]])
     text += ["", f"The figures below come from ``{command}``, written by doc/crossings.py.", ""]
     text += table(body)
