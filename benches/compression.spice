@@ -18,9 +18,9 @@ xpackage in_board out_board vdd_board vddo_board 0 test_board det_board in out v
 xboard source load in_board out_board tee det_board board
 xdut in out test det vdd vddo vss lna_top
 
-* start the bias core from its working state; a bare operating point can
-* land on a false solution far outside the supplies
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+* start the bias core, G and IN from their working state; a bare operating
+* point can land on a false solution far outside the supplies
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(xdut.g)=0.8 v(in)=0.55
 
 .control
 set num_threads=1

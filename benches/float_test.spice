@@ -17,7 +17,7 @@ xdut in out test det vdd vddo vss lna_top
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
 vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(xdut.g)=0.8 v(in)=0.55
 
 .control
 set num_threads=1

@@ -25,8 +25,8 @@ vprobe gshift gpair dc 0 ac {probe_v}
 iprobe 0 gshift dc 0 ac {probe_i}
 .param probe_v=1 probe_i=0
 
-* start the bias core from its working state
-.nodeset v(xbias.nbias)=0.45 v(xbias.pmos_gate)=0.55
+* start the bias core, G and IN from their working state
+.nodeset v(xbias.nbias)=0.45 v(xbias.pmos_gate)=0.55 v(gshift)=0.8 v(in)=0.55
 
 .control
 set num_threads=1

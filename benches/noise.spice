@@ -41,9 +41,11 @@ vtest2 test_board2 0 0
 .nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(xdut.g)=0.8 v(in)=0.55
 .nodeset v(xdut2.xbias.nbias)=0.45 v(xdut2.xbias.pmos_gate)=0.55 v(xdut2.g)=0.8 v(in2)=0.55
 
+* 1 Gohm from every node to ground settles the operating point at slow_cold
+* without ngspice's transient fallback, and adds under 0.005 dB of noise figure
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e9
 noise v(load) vsource lin 27 0.4e9 1.7e9
 setplot noise1
 let inoise_full = inoise_spectrum

@@ -19,9 +19,9 @@ xdut in out test det vdd vddo vss lna_top
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
 vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 
-* start the bias core from its working state; a bare operating point can
-* land a mismatch sample on a false solution far outside the supplies
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+* start the bias core, G and IN from their working state; a bare operating
+* point can land a mismatch sample on a false solution far outside the supplies
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(xdut.g)=0.8 v(in)=0.55
 
 .control
 set num_threads=1

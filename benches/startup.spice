@@ -18,8 +18,9 @@ xboard source load in_board out_board tee det_board board
 xdut in out test det vdd vddo vss lna_top
 
 * the forced start solves its operating point at the full supply, where the
-* bias core has a second, zero-current solution; this starts it from the working one
-.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55
+* bias core has a second, zero-current solution; this starts it, G and IN from
+* the working one
+.nodeset v(xdut.xbias.nbias)=0.45 v(xdut.xbias.pmos_gate)=0.55 v(xdut.g)=0.8 v(in)=0.55
 
 .control
 set num_threads=1

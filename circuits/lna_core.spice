@@ -8,13 +8,13 @@ XCRF1 s VSS cap_cmim w=71u l=71u  ; 7.5 pF, a quarter of the RF bypass that hold
 XCRF2 s VSS cap_cmim w=71u l=71u  ; each device inside the kit's 75 um MIM limit
 XCRF3 s VSS cap_cmim w=71u l=71u  ; 30 pF in all, corner near 1.2 GHz
 XCRF4 s VSS cap_cmim w=71u l=71u  ; quarter
-XRA VDD a VSS rppd w=2u l=7u  ; 0.94 kohm, 0.6 mA more for M1 and a lower loop gain below the band, which holds S21 flat where M2 runs short of headroom
-XM9 a VBP src9 VDD sg13_lv_pmos w=4u l=0.26u ad=0.76p as=0.7861p pd=4.38u ps=4.567u m=46  ; 46 units, the rest of the input branch current and the spare under the power row for M1's noise
-XRS9 VDD src9 VSS rppd w=12.6u l=0.79u  ; 22 ohm, 100 mV of degeneration
+XRA VDD a VSS rppd w=4u l=7u  ; 0.47 kohm, about 1.2 mA of M1's current with less noise than M9 would add, and a low resistance at A that takes back the gain CLS adds below the top of the band
+XM9 a VBP src9 VDD sg13_lv_pmos w=4u l=0.26u ad=0.76p as=0.79p pd=4.38u ps=4.595u m=40  ; 40 units, the rest of the input branch current, and less drain capacitance at A
+XRS9 VDD src9 VSS rppd w=11u l=0.79u  ; 25 ohm, 100 mV of degeneration
 
 * level shifter
 XRLS GSH a VSS rppd w=1u l=7.8u  ; 2.07 kohm, G sits this times the bleed above A
-XCLS GSH a cap_cmim w=31.6u l=31.6u  ; 1.5 pF bypass, top plate on G
+XCLS GSH a cap_cmim w=31.6u l=76u  ; 3.6 pF bypass, top plate on G, so G keeps more of A against its own capacitance at the top of the band
 XM13 GSH bleed VDD VDD sg13_lv_pmos w=4u l=0.26u ad=0.76p as=0.835p pd=4.38u ps=4.918u m=16  ; twice the diode, 100 uA bleed, wide for 0.15 V across it
 
 * bleed bias

@@ -29,13 +29,18 @@ figure is held to its row.
      - 1.32 V
      - -40 C
      - wcs
+   * - ff_wcs_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
    * - ss_high_hot
      - ss
      - 1.32 V
      - 85 C
      - wcs
 
-The figures below come from ``signoff sim crossings/crossings.toml sp noise loop startup det function compression toggle bias_block det_block float_test --corner ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ss_high_hot --samples 0``, written by doc/crossings.py.
+The figures below come from ``signoff sim crossings/crossings.toml sp noise loop startup det function compression toggle bias_block det_block float_test --corner ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot,ss_high_hot --samples 0``, written by doc/crossings.py.
 
 .. list-table::
    :header-rows: 1
@@ -45,45 +50,53 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - ss_bcs_hot
      - ss_bcs_cold
      - ff_wcs_cold
+     - ff_wcs_hot
      - ss_high_hot
    * - s21
      - at least 10
-     - 13.75
-     - 15.8
-     - 14.82
-     - 15.96
+     - 13.7
+     - 15.27
+     - 14.04
+     - 13.24
+     - 15.42
    * - s21_flatness
      - at most 1.5
-     - 0.393
-     - 0.7311
-     - 0.7396
-     - 0.5139
+     - 0.4698
+     - 0.8534
+     - 0.5352
+     - 1.167
+     - 0.6018
    * - s11
      - at most -8
-     - -10.23
-     - -11.03
-     - -12.75
-     - -19.46
+     - -10.48
+     - -11.16
+     - -11.7
+     - -13.99
+     - -21.71
    * - nf
      - at most 4.5
-     - 4.49
-     - 3.115
-     - 3.319
-     - 3.927
+     - 4.413
+     - 3.064
+     - 3.401
+     - 4.101
+     - 3.873
    * - phase_margin
      - at least 55
-     - 149.3
-     - 115.8
-     - 104.2
-     - 93.21
+     - 151.5
+     - 126.5
+     - 121.1
+     - 122
+     - 100.4
    * - mu
      - at least 1
-     - 1.235
+     - 1.231
      - 1.213
-     - 1.183
-     - 1.172
+     - 1.186
+     - 1.189
+     - 1.174
    * - startup
      - at least 0.9, at most 1.1
+     - 1
      - 1
      - 1
      - 1
@@ -94,72 +107,84 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 1
      - 1
      - 1
+     - 1
    * - det_slope
      - at least 2
-     - 3.744
-     - 7.411
-     - 9.489
-     - 10.43
+     - 3.8
+     - 6.885
+     - 7.836
+     - 5.923
+     - 9.543
    * - det_settling
      - at most 200
      - 101.2
      - 100.5
-     - 141.4
-     - 144.6
+     - 141.3
+     - 143
+     - 144.5
    * - function
      - at least 10
-     - 14.08
-     - 16.44
-     - 15.45
-     - 16.42
+     - 14.11
+     - 16
+     - 14.52
+     - 14.03
+     - 15.97
    * - compression
      - at least -0.5, at most 0.5
-     - -0.5681 (missed)
-     - -0.8852 (missed)
-     - -0.892 (missed)
-     - -0.474
+     - -0.4788
+     - -0.6778 (missed)
+     - -0.7087 (missed)
+     - -0.3703
+     - -0.3625
    * - test_toggle
      - at least -0.1, at most 0.1
-     - -0.001573
-     - -0.008111
-     - -0.004243
-     - -0.00246
+     - -0.004206
+     - -0.00475
+     - -0.003714
+     - 0.0009586
+     - -0.002723
    * - test_toggle_det
      - at most 10
-     - 1.636
-     - 1.217
-     - 1.282
-     - 1.675
+     - 1.631
+     - 1.22
+     - 1.312
+     - 1.833
+     - 1.681
    * - vg1_buffer_overshoot
      - at most 13
      - 0
      - 0
      - 0
-     - 0.001303
+     - 0
+     - 0
    * - vg1_buffer_current
      - at least 30
-     - 173.7
-     - 181.4
-     - 134.5
-     - 148.7
+     - 173.4
+     - 181.6
+     - 136.3
+     - 129.2
+     - 149
    * - det_idle_current
      - at most 1
      - 0.002556
      - 5.11e-05
      - 0.00124
+     - 0.08195
      - 0.002995
    * - s21_test_floating
      - at least 10
-     - 13.75
-     - 15.81
-     - 14.84
-     - 15.97
+     - 13.7
+     - 15.28
+     - 14.06
+     - 13.24
+     - 15.42
    * - det_test_floating
      - at most 10
-     - 1.638
-     - 1.218
-     - 1.286
-     - 1.68
+     - 1.633
+     - 1.222
+     - 1.315
+     - 1.841
+     - 1.686
 
 Design margins
 --------------
@@ -176,30 +201,33 @@ core.
      - ss_bcs_hot
      - ss_bcs_cold
      - ff_wcs_cold
+     - ff_wcs_hot
      - ss_high_hot
    * - nf
      - at most 4.2
-     - 4.49 (missed)
-     - 3.115
-     - 3.319
-     - 3.927
+     - 4.413 (missed)
+     - 3.064
+     - 3.401
+     - 4.101
+     - 3.873
    * - s21_flatness
      - at most 1.2
-     - 0.393
-     - 0.7311
-     - 0.7396
-     - 0.5139
+     - 0.4698
+     - 0.8534
+     - 0.5352
+     - 1.167
+     - 0.6018
    * - s11
      - at most -9.5
-     - -10.23
-     - -11.03
-     - -12.75
-     - -19.46
+     - -10.48
+     - -11.16
+     - -11.7
+     - -13.99
+     - -21.71
 
 Misses
 ------
 
-- compression at ss_bcs_hot: -0.5681
-- compression at ss_bcs_cold: -0.8852
-- compression at ff_wcs_cold: -0.892
-- nf margin at ss_bcs_hot: 4.49
+- compression at ss_bcs_cold: -0.6778
+- compression at ff_wcs_cold: -0.7087
+- nf margin at ss_bcs_hot: 4.413

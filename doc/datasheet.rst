@@ -10,8 +10,8 @@ of it. The replica's current returns through two feedback networks: folded into
 the input device's source resistor RF (the series loop) and through RD1 to the
 input (the shunt loop). Both loops close through G. The series loop sets the
 gain and the shunt loop the input impedance where the loop gain at G is well
-above 1, which is the low end of the band (1.1 to 1.8 at 0.4 GHz over the
-corners). The loop gain falls to 0.47 to 0.72 at 1.7 GHz, so in the upper half
+above 1, which is the low end of the band (1.06 to 1.44 at 0.4 GHz over the
+corners). The loop gain falls to 0.47 to 0.68 at 1.7 GHz, so in the upper half
 of the band the open-loop response and the lead capacitors across RF and RD1
 hold S21 and S11 (the loop gain table below). A constant-gm bias with start-up feeds both pairs,
 and a square-law power detector on OUT, enabled by the TEST pin, serves
@@ -46,7 +46,7 @@ Pins
      - high enables the power detector; low or open is normal operation
    * - DET
      - output
-     - DC with TEST high, 0.77 to 1.25 V from -40 to -20 dBm at the input over
+     - DC with TEST high, 0.77 to 1.19 V from -40 to -20 dBm at the input over
        typical, slow and fast; pulled to VSS with TEST low
      - detector output into 1 Mohm and 10 pF, rising with the power at OUT
    * - VDD
@@ -173,25 +173,27 @@ too long for every sign-off. The table above gives both figures from that run,
 transistors and model side by side, and the iip3_transistors and
 model_iip3_error rows in the results table give the sign-off's own figures.
 
-The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm) is
-missed at every corner, with a worst of -1.25 dB at slow_cold and -0.55 dB at
-typical, and IIP3 stays below its -12 dBm target at every corner (-19.60 dBm
-at slow_cold). Eight design attempts are recorded in doc/attempts/, with the
-compression budget, all taken while M3 carried up to 58.7 % of the output
-tail. With the pair split evenly, M3 carries less standing current and its
-tone current at -27 dBm reaches the edge of its half-tail sooner. At slow_cold
-the constant-gm reference, and with it the output tail, falls at cold. At slow
-and fast_hot the input stage ahead of G compresses first as well, with node A
-swinging about 130 mV between M9 and M2 at 1.08 V.
+The compression row (gain at -27 dBm within 0.5 dB of the gain at -40 dBm)
+holds at typical, fast and fast_hot (-0.43 to -0.48 dB) and is missed at slow
+(-0.55 dB) and slow_cold (-1.00 dB), and IIP3 stays below its -12 dBm target
+at every corner (-18.61 dBm at slow_cold). Eight design attempts are recorded
+in doc/attempts/, with the compression budget, all taken while M3 carried up
+to 58.7 % of the output tail. With the pair split evenly, M3 carries less
+standing current and its tone current at -27 dBm reaches the edge of its
+half-tail sooner. At slow_cold the constant-gm reference, and with it the
+output tail, falls at cold. At 1.08 V and -27 dBm node A also swings by about
+120 to 155 mV peak between M9 and M2 (fast_hot, slow and slow_cold), so the
+input stage's headroom enters as well.
 
 Blocking
 --------
 
 A -20 dBm blocker at 2.42 GHz lowers the gain of a -60 dBm tone at 1.2 GHz by
-2.4 to 4.3 dB over the five corners, most at slow_cold (the blocker_desense
-row, from the blocker bench of the same sign-off). The blocker alone asks about
-2.4 mA peak of the output pair, 0.8 to 1.3 of its half-tail, so a receiver
-that must tolerate such an aggressor needs a filter ahead of the amplifier.
+2.2 to 4.1 dB over the five corners, most at slow_cold (the blocker_desense
+row, from the blocker bench of the same sign-off). The blocker alone drives
+2.4 to 3.4 mA peak into the load, 0.8 to 1.4 times the output half-tail, so a
+receiver that must tolerate such an aggressor needs a filter ahead of the
+amplifier.
 The blocker sits 20 MHz off twice the tone frequency so that its mixing product
 with the tone falls beside the tone and not on it.
 
@@ -298,8 +300,8 @@ model_iip3_error holds the two IIP3 figures within 1 dB. The model has no revers
 its S12 is zero, and it carries neither the detector nor the supply pins. Its
 two noise sources are uncorrelated. With a 50 ohm source its noise figure at
 1.2 GHz (nf_model_db in the model table) reads within 0.07 dB of the
-extracted core's at the same corner (0.002 dB above it at slow_cold, up to 0.07
-dB below it at slow), from the noise bench of the same run.
+extracted core's at the same corner (0.05 dB above it at slow_cold, up to 0.06
+dB below it at fast_hot), from the noise bench of the same run.
 
 Views
 -----
@@ -361,21 +363,21 @@ Read back with scikit-rf they give the sp bench's own figures:
 
 .. image:: lna_core_layout.png
 
-The drawn core, 518.5 by 237.2 um, as layout/plot.py draws it.
+The drawn core, 518.5 by 239.2 um, as layout/plot.py draws it.
 
 Open items
 ----------
 
 Four items stay open, each after its recorded attempts:
 
-- compression, missed at every corner, worst -1.25 dB at slow_cold (eight
-  attempts),
-- IIP3 on the transistors, -16.07 to -19.60 dBm against the -12 dBm target
+- compression, missed at slow and slow_cold, worst -1.00 dB at slow_cold
+  (eight attempts),
+- IIP3 on the transistors, -14.96 to -18.61 dBm against the -12 dBm target
   (four attempts, those of compression 5 to 8),
-- the blocker's desensitisation, 2.4 to 4.3 dB against the 1 dB target (the
+- the blocker's desensitisation, 2.2 to 4.1 dB against the 1 dB target (the
   same four attempts),
 - the 4.3 dB noise-figure design target at ss with bcs passives, 85 C and
-  1.08 V, missed with 4.49 dB on the extracted core, where the specification's
+  1.08 V, missed with 4.41 dB on the extracted core, where the specification's
   4.5 dB row holds at the five corners and at that crossing (three attempts).
 
 The stretch rows are printed and gate nothing. The model's IIP3, which the

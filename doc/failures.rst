@@ -425,9 +425,41 @@ Nodeset on IN and the S-parameters
 A nodeset on IN and VG1 in the sp bench brought every package case's operating
 point to convergence, but at slow_cold the S-parameters taken after it read
 S21 0.65 dB low against the same operating point reached without that nodeset
-and against the function bench's transient gain. The sp bench keeps its
-nodeset on the bias core only and converges the package cases with rshunt of
-1 Gohm on every node, which moves S21 by less than 0.02 dB. At the ss_bcs_hot
-crossing, which CI does not run, three of the 81 package cases still find no
-operating point, and which three changes with the convergence options.
+and against the function bench's transient gain. The sp bench converges the
+package cases with rshunt of 1 Gohm on every node, which moves S21 by less
+than 0.02 dB, and it now sets G and IN, but not VG1, to their working levels
+(see the operating points after the level-shifter change below).
 
+Flatness at ff with wcs passives, 85 C and 1.32 V
+------------------------------------------------
+S21 flatness read 1.562 dB at ff with wcs passives, 85 C and 1.32 V, where S21
+fell from 14.77 dB near 0.5 GHz to 13.21 dB at 1.7 GHz, against 1.32 dB at
+fast_hot, the same case at 1.08 V. The loop gain at G was about the same at the
+two supplies, but at 1.08 V the voltage at IN rose by 0.7 dB relative to the
+source from 0.5 to 1.7 GHz and offset the fall from IN to G, while at 1.32 V it
+stayed flat. No corner or crossing took this case, which is now the row
+s21_flatness_fast_hot_1v32 and the crossing ff_wcs_hot. CLS went from 1.5 to
+3.6 pF, so G keeps more of A's signal against its own capacitance at the top of
+the band. RA went from 0.94 to 0.47 kohm with M9 from 46 to 40 units, so M1
+keeps its current and the lower resistance at A takes back the gain that the
+larger CLS adds lower in the band. The fall from IN to G from 0.5 to 1.7 GHz at
+that crossing is now 0.63 dB against 1.36 dB, and the flatness there reads
+1.167 dB on the extracted core. S21 at 1.2 GHz fell by 0.25 to 0.76 dB over
+the five corners, and compression, IIP3 on the transistors and the blocker's
+drop at slow_cold improved by 0.25, 0.99 and 0.20 dB with it.
+
+Operating points after the level-shifter change
+-----------------------------------------------
+With the larger CLS and the lower RA, the loop, startup, det, compression,
+toggle and float_test benches found no operating point at the ss_bcs_cold
+crossing, six of the 81 package cases of the sp bench found none at the
+ss_bcs_hot crossing, and the noise bench reached one at slow_cold only through
+ngspice's transient fallback. Each failed solve ended on the IN pin's diode to
+VDD, because IN has no DC path of its own. These benches and the sp bench now
+set G and IN to their working levels before the operating point, as the noise
+bench did. On the present circuit the sp bench then gives the same S21, S11
+and flatness to 0.01 dB at the five corners and five crossings as without
+those two nodesets, the loop bench reaches the sp bench's node voltages within
+0.3 mV at ss_bcs_cold, and five mismatch samples repeat their figures within
+0.0001 dB. The noise bench also runs with 1 Gohm from every node to ground, as
+the sp bench does, which raises NF by at most 0.003 dB.

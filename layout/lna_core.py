@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # mos: total width um, length um, fingers
 M1 = (800, 0.13, 160)
 M2 = (100, 0.13, 20)
-M9 = (184, 0.26, 46)
+M9 = (160, 0.26, 40)
 M13 = (64, 0.26, 16)
 MBD = (32, 0.26, 8)
 MBN = (5, 0.5, 1)
@@ -32,8 +32,8 @@ M12D = (12, 0.26, 1)
 
 # rppd: width um, length um
 RF = (100, 1.4)
-RA = (2, 7)
-RS9 = (12.6, 0.79)
+RA = (4, 7)
+RS9 = (11, 0.79)
 RLS = (1, 7.8)
 RS10 = (9, 0.81)
 RS12 = (5, 1.03)
@@ -51,7 +51,7 @@ CRF1 = (71, 71)
 CRF2 = (71, 71)
 CRF3 = (71, 71)
 CRF4 = (71, 71)
-CLS = (31.6, 31.6)
+CLS = (31.6, 76)
 C12F = (30, 30)
 CD1 = (13.8, 13.8)
 CSN = (10, 10)
@@ -417,7 +417,7 @@ tap(row, "ptap1", "VSS")
 y_top = row.finish()
 
 # loop capacitors among the devices
-# CLS fills the free corner west of M1 and M2, CD1 stands north of the RD unit bars.
+# CLS fills the free strip west of M1, M2 and the RD row, CD1 stands north of the RD unit bars.
 # The bottom plate reaches its net's riser on Metal5, the top plate on TopMetal2.
 riser_points = {net: [] for net in RISERS}
 

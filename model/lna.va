@@ -34,7 +34,7 @@ module lna_model(in, out, vddo, vss);
     parameter real r_a = 1e3 from (0:inf);
     parameter real c_a = 0.3e-12 from [0:inf);
     parameter real r_ls = 2e3 from (0:inf);
-    parameter real c_ls = 1.5e-12 from [0:inf);
+    parameter real c_ls = 3.6e-12 from [0:inf);
     parameter real c_gsh = 0.05e-12 from [0:inf);
     parameter real g_gsh = 1e-4 from [0:inf);
     parameter real c_gpr = 0.2e-12 from [0:inf);

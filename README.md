@@ -10,8 +10,8 @@ square-law power detector behind the TEST pin serves production test.
 
 The two networks set the gain and the input impedance only where the loop gain
 at G is well above 1. That holds at the low end of the band, where the loop
-gain is 1.1 to 1.8 at 0.4 GHz. It is 0.6 to 1.0 at 1.2 GHz and 0.47 to 0.72 at
-1.7 GHz (the loop table below), so over the upper half of the band S21 and S11
+gain is 1.06 to 1.44 at 0.4 GHz. It is 0.64 to 0.88 at 1.2 GHz and 0.47 to 0.68
+at 1.7 GHz (the loop table below), so over the upper half of the band S21 and S11
 follow the open-loop response, shaped by the lead capacitors across RF (C_RF)
 and RD1 (CD1). Every femtofarad at IN, node A and G moves the figures there, and
 the core is therefore designed on Magic's capacitance of the drawn fingers.
@@ -35,7 +35,7 @@ the core is therefore designed on Magic's capacitance of the drawn fingers.
 | IN | input | RF; DC of about 0.45 to 0.6 V set on chip, so the source couples through a DC block (100 pF on the bench) | amplifier input, matched to 50 ohm from 0.4 to 1.7 GHz |
 | OUT | output | RF current; DC from the board supply through a bias tee, coupled to the load through a DC block | amplifier output into 50 ohm |
 | TEST | input | CMOS, VSS or VDD, with a 100 kohm pull-down on chip | high enables the power detector for production test; low or open is normal operation |
-| DET | output | DC with TEST high, 0.77 to 1.25 V from -40 to -20 dBm at the input over typical, slow and fast; pulled to VSS with TEST low; drives 1 Mohm and 10 pF | detector output, rising with the power at OUT |
+| DET | output | DC with TEST high, 0.77 to 1.19 V from -40 to -20 dBm at the input over typical, slow and fast; pulled to VSS with TEST low; drives 1 Mohm and 10 pF | detector output, rising with the power at OUT |
 | VDD | supply | 1.08 to 1.32 V | core, bias and detector supply, two bond wires |
 | VDDO | supply | the same level as VDD | return of the output pair's M4 side, kept apart from VDD, one bond wire, damped on chip |
 | VSS | ground | 0 V | ground, four bond wires |
@@ -86,83 +86,86 @@ finger with m) and the bias, detector, decoupling and pin-protection blocks as
 schematics, at the four locked corners and the project's fifth: typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -40 C, wcs),
 fast (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The rows
-marked fast temp=85 vdd=1.08 are the project's own at ff with bcs passives.
+marked fast temp=85 vdd=1.08 are the project's own at ff with bcs passives,
+and the row marked fast_hot vdd=1.32 is fast_hot at the top of the supply range.
 In-band figures are taken from 0.4 to 1.7 GHz with both edges as points.
 Mismatch is 40 fixed-seed samples at slow. The rows model_agreement, iip3,
 model_s11 and model_iip3_error come from the Verilog-A model, fitted at each corner by the model
 bench. The table is printed by doc/results.py from that run's values.
 
 The run ended in SIGNOFF OPEN with three rows open, each on signoff/pending
-with its recorded attempts (doc/attempts/): compression misses at every corner
-(worst -1.25 dB at slow_cold, eight attempts), iip3_transistors reads -16.07
-to -19.60 dBm against its -12 dBm target, and blocker_desense 2.42 to 4.30 dB
-against its 1 dB target (four attempts each, those of compression 5 to 8).
-All three moved with the output pair's even split (core_balance), as
+with its recorded attempts (doc/attempts/): compression misses at slow and
+slow_cold (worst -1.00 dB at slow_cold, eight attempts) and holds at the other
+three corners, iip3_transistors reads -14.96 to -18.61 dBm against its -12 dBm
+target, and blocker_desense 2.16 to 4.10 dB against its 1 dB target (four
+attempts each, those of compression 5 to 8). All three moved with the output
+pair's even split (core_balance) and with the gain at 1.2 GHz, as
 signoff/pending says. The amplifier is unconditionally stable over the
 package's spread (mu_package, 81 combinations of wire groups at 0.7, 1 and 1.3
-nH and pads at 60, 80 and 120 fF at each corner, least 1.120 at fast) and with
-TEST high (mu_test, least 1.185). The VG1 buffer carries 123 to 168 uA against
+nH and pads at 60, 80 and 120 fF at each corner, least 1.075 at fast) and with
+TEST high (mu_test, least 1.187). The VG1 buffer carries 122 to 170 uA against
 its 150 uA design current (vg1_buffer_current). The model's IIP3 agrees with
-the transistors' within 0.14 dB (model_iip3_error), and DET settles within 393
+the transistors' within 0.23 dB (model_iip3_error), and DET settles within 393
 ns of TEST rising (det_enable). The stretch row iip3 is printed and missed
-(the model reads -16.2 to -19.7 dBm at -40 dBm a tone against -8 dBm); the
+(the model reads -15.1 to -18.5 dBm at -40 dBm a tone against -8 dBm); the
 stretch row core_area is the drawn core's bounding box. All three planted
 faults were caught: rd2_to_vss on s21, rd2_to_vss_model on the model's
 model_s11, and startup_gate_vss on startup. signoff/lna_core.toml signs the
 drawn core off on its own at the five corners with DRC, LVS, core_balance
-(48.6 to 53.2 %) and the replica fault.
+(48.5 to 53.3 %) and the replica fault.
 
 signoff/pending also holds the project's own items. The 4.3 dB noise-figure
-target at ss with bcs passives, 85 C and 1.08 V is missed (4.49 dB, three
+target at ss with bcs passives, 85 C and 1.08 V is missed (4.41 dB, three
 recorded attempts), where the specification's 4.5 dB row holds at the five
 corners and at that crossing.
 
 | Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| s21 | at least 10 | dB | 16.02 | 14.27 | 15.31 | 15.94 | 13.85 |
-| s21_flatness | at most 1.5 | dB | 0.5915 | 0.8803 | 1.118 | 0.6079 | 1.322 |
-| s11 | at most -8 | dB | -18.03 | -11.3 | -8.779 | -18.27 | -14.51 |
-| nf | at most 4.5 | dB | 3.564 | 4.341 | 3.214 | 3.103 | 4.265 |
-| s21_mismatch | at least -1, at most 1 | dB |  | -0.33 to 0.37 (40 samples) |  |  |  |
-| phase_margin | at least 55 | deg | 97 | 122.3 | 107.2 | 97.5 | 115.4 |
-| mu | at least 1 |  | 1.188 | 1.19 | 1.182 | 1.2 | 1.191 |
+| s21 | at least 10 | dB | 15.43 | 14.17 | 15 | 15.14 | 13.8 |
+| s21_flatness | at most 1.5 | dB | 0.7049 | 0.6533 | 0.7618 | 0.692 | 0.9947 |
+| s11 | at most -8 | dB | -17.48 | -11.56 | -9.327 | -15.39 | -13.9 |
+| nf | at most 4.5 | dB | 3.51 | 4.289 | 3.164 | 3.116 | 4.2 |
+| s21_mismatch | at least -1, at most 1 | dB |  | -0.56 to 0.33 (40 samples) |  |  |  |
+| phase_margin | at least 55 | deg | 105.9 | 131.6 | 121.5 | 110.5 | 123.5 |
+| mu | at least 1 |  | 1.189 | 1.19 | 1.184 | 1.203 | 1.19 |
 | startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 | 1 |
-| power | at most 20 | mW | 19.57 |  |  |  |  |
+| power | at most 20 | mW | 19.68 |  |  |  |  |
 | det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 |
-| det_slope | at least 2 | mV/dB | 9.117 | 6.152 | 9.035 | 8.757 | 5.936 |
-| det_settling | at most 200 | ns | 120.9 | 146.3 | 145.5 | 97.99 | 144.7 |
-| function_typical | at least 10 | dB | 16.56 |  |  |  |  |
-| function | at least 10 | dB | 16.56 | 15.01 | 16.26 | 16.45 | 14.8 |
-| model_agreement | at most 0.5 | dB | 0.08269 | 0.2368 | 0.1797 | 0.05827 | 0.07286 |
-| iip3 | at least -8 | dBm | -16.2 | -16.68 | -19.66 | -16.21 | -16.23 |
-| det_nf_cost | at most 0.2 | dB | 0.002501 | 0.003963 | 0.00227 | 0.001851 | 0.004417 |
-| core_area | no limit | um2 |  |  |  |  | 1.23e+05 (the bounding box of lna_core) |
-| mu_package | at least 1 |  | 1.134 (least of 81) | 1.15 (least of 81) | 1.148 (least of 81) | 1.12 (least of 81) | 1.15 (least of 81) |
-| mu_test | at least 1 |  | 1.192 | 1.192 | 1.185 | 1.193 | 1.193 |
-| model_s11 | at most -8 | dB | -29.74 | -18.28 | -15.83 | -25.28 | -19.57 |
-| model_iip3_error | at most 1 | dB | 0.1366 | 0.0306 | 0.06107 | 0.04375 | 0.01486 |
-| s21_fast_hot | at least 10 | dB |  |  |  |  | 14.71 (fast temp=85 vdd=1.08) |
-| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.5763 (fast temp=85 vdd=1.08) |
-| s11_fast_hot | at most -8 | dB |  |  |  |  | -13.98 (fast temp=85 vdd=1.08) |
-| compression | at least -0.5, at most 0.5 | dB | -0.5529 | -0.6895 | -1.253 | -0.5938 | -0.6065 |
-| iip3_transistors | at least -12 | dBm | -16.07 | -16.71 | -19.6 | -16.16 | -16.25 |
-| blocker_desense | at least -1, at most 1 | dB | 2.96 | 2.672 | 4.302 | 2.728 | 2.417 |
-| test_toggle | at least -0.1, at most 0.1 | dB | -0.002613 | -0.004511 | -0.003908 | -0.00349 | -0.001714 |
-| test_toggle_det | at most 10 | mV | 1.534 | 1.36 | 0.963 | 1.622 | 1.563 |
-| det_enable | at most 500 | ns | 319.6 | 372.6 | 345.9 | 263.9 | 393 |
-| vg1_buffer_overshoot | at most 13 | % | 0 | 0 | 0 | 0 | 0.001242 |
-| vg1_buffer_current | at least 30 | uA | 152.9 | 140.3 | 146.3 | 167.7 | 122.6 |
+| det_slope | at least 2 | mV/dB | 8.257 | 5.887 | 8.164 | 7.459 | 5.708 |
+| det_settling | at most 200 | ns | 120.5 | 146.3 | 145.5 | 97.94 | 144.7 |
+| function_typical | at least 10 | dB | 16.06 |  |  |  |  |
+| function | at least 10 | dB | 16.06 | 14.74 | 15.66 | 15.7 | 14.56 |
+| model_agreement | at most 0.5 | dB | 0.1021 | 0.1362 | 0.06216 | 0.06525 | 0.1054 |
+| iip3 | at least -8 | dBm | -15.14 | -15.41 | -18.51 | -15.25 | -15.34 |
+| det_nf_cost | at most 0.2 | dB | 0.002719 | 0.004155 | 0.002554 | 0.002057 | 0.004564 |
+| core_area | no limit | um2 |  |  |  |  | 1.24e+05 (the bounding box of lna_core) |
+| mu_package | at least 1 |  | 1.131 (least of 81) | 1.148 (least of 81) | 1.146 (least of 81) | 1.075 (least of 81) | 1.147 (least of 81) |
+| mu_test | at least 1 |  | 1.192 | 1.192 | 1.187 | 1.189 | 1.192 |
+| model_s11 | at most -8 | dB | -22.43 | -17.63 | -15.89 | -19.03 | -17.39 |
+| model_iip3_error | at most 1 | dB | 0.179 | 0.155 | 0.1047 | 0.224 | 0.1168 |
+| s21_fast_hot | at least 10 | dB |  |  |  |  | 14.75 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.371 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot_1v32 | at most 1.5 | dB |  |  |  |  | 1.167 (fast_hot vdd=1.32) |
+| s11_fast_hot | at most -8 | dB |  |  |  |  | -13.49 (fast temp=85 vdd=1.08) |
+| compression | at least -0.5, at most 0.5 | dB | -0.4251 | -0.546 | -0.9995 | -0.4766 | -0.4791 |
+| iip3_transistors | at least -12 | dBm | -14.96 | -15.56 | -18.61 | -15.03 | -15.22 |
+| blocker_desense | at least -1, at most 1 | dB | 2.64 | 2.508 | 4.098 | 2.385 | 2.162 |
+| test_toggle | at least -0.1, at most 0.1 | dB | -0.003578 | -0.002678 | 0.003181 | -0.003715 | -0.002535 |
+| test_toggle_det | at most 10 | mV | 1.543 | 1.356 | 0.9695 | 1.653 | 1.562 |
+| det_enable | at most 500 | ns | 319.2 | 372.5 | 344.4 | 263.6 | 392.9 |
+| vg1_buffer_overshoot | at most 13 | % | 0 | 0 | 0 | 0 | 0 |
+| vg1_buffer_current | at least 30 | uA | 153.4 | 140.1 | 146.7 | 169.5 | 122.5 |
 | det_idle_current | at most 1 | uA | 0.001485 | 0.002562 | 5.376e-05 | 0.001238 | 0.0714 |
 
 The loop gain at G, from the same run's loop bench:
 
 | Corner | 0.4 GHz | 1.2 GHz | 1.7 GHz | Phase margin (deg) |
 |---|---|---|---|---|
-| typical | 1.63 | 0.87 | 0.63 | 97.0 |
-| slow | 1.14 | 0.64 | 0.47 | 122.3 |
-| slow_cold | 1.30 | 0.65 | 0.46 | 107.2 |
-| fast | 1.64 | 0.92 | 0.68 | 97.5 |
-| fast_hot | 1.25 | 0.65 | 0.48 | 115.4 |
+| typical | 1.44 | 0.86 | 0.65 | 105.9 |
+| slow | 1.06 | 0.64 | 0.48 | 131.6 |
+| slow_cold | 1.13 | 0.64 | 0.47 | 121.5 |
+| fast | 1.39 | 0.88 | 0.68 | 110.5 |
+| fast_hot | 1.16 | 0.66 | 0.50 | 123.5 |
 
 ![S21, S11 and noise figure at the five corners](doc/lna_curves.png)
 
@@ -210,15 +213,15 @@ The loop nets (IN, A, GSH, X, T3, T5 and GPR) never enter the trunk channel.
 Their tracks end at a short Metal4 riser of their own inside the device rows,
 and their tracks keep extra space from the neighbouring ones. Their devices are
 placed by the risers. RLS stands between the risers of A and GSH, with M9 and
-M13 above it and CLS in the free corner west of M1. CD1 stands north of the RD
-unit bars, between the risers of IN and X, with its bottom plate 2 um clear of
-the bar heads. The metal above a bar shifts its value, so CD1 is kept off every
-bar to avoid an offset between RD1 and RD2. The layout script prints the offset
-of CD1's centre from the array's centre and its overlap of the RD1 and RD2 bars,
-and stops if the two overlaps differ in proportion. M12 stands on the riser of
-X. CISN stands west of the riser of IN, just above the ground band. RISN lies
-between its bottom plate and the band, which its VSS end joins through a via
-stack.
+M13 above it and CLS in the free strip west of M1, M2 and the RD bars. CD1
+stands north of the RD unit bars, between the risers of IN and X, with its
+bottom plate 2 um clear of the bar heads. The metal above a bar shifts its
+value, so CD1 is kept off every bar to avoid an offset between RD1 and RD2. The
+layout script prints the offset of CD1's centre from the array's centre and its
+overlap of the RD1 and RD2 bars, and stops if the two overlaps differ in
+proportion. M12 stands on the riser of X. CISN stands west of the riser of IN,
+just above the ground band. RISN lies between its bottom plate and the band,
+which its VSS end joins through a via stack.
 
 M3 to M6 are one row of 15-finger units mirrored about its centre, with M3 and
 M4 taking four units each, M5 and M6 two each, and a dummy at each end. The
@@ -228,12 +231,12 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 518.5 by 237.2 um (122,975 um2) |
+| Bounding box | 518.5 by 239.2 um (124,012 um2) |
 | Metal in series with RF | 67 mohm, as the script prints it per layer |
 | DRC, kit deck | no errors |
 | LVS | 56 devices and 12 ports match |
-| MOS devices extracted by Magic | 1021 fingers, merged to 45 groups of identical fingers |
-| Wiring capacitance kept by the merge | 2357 fF of 2357 fF |
+| MOS devices extracted by Magic | 1015 fingers, merged to 45 groups of identical fingers |
+| Wiring capacitance kept by the merge | 2375 fF of 2375 fF |
 
 The wiring capacitance of a net below is the sum of the extracted capacitors
 on it. Several of the larger remaining pairs join the terminals of one device
@@ -242,16 +245,16 @@ on it. Several of the larger remaining pairs join the terminals of one device
 | Net | Wiring capacitance (fF) |
 |---|---|
 | IN | 73 |
-| a | 68 |
+| a | 81 |
 | x | 73 |
-| GSH | 30 |
+| GSH | 32 |
 | GPR | 40 |
 | t5 | 89 |
-| s | 343 |
+| s | 344 |
 | t3 | 171 |
 | d1 | 152 |
-| d5 | 140 |
-| OUT | 101 |
+| d5 | 141 |
+| OUT | 102 |
 
 signoff/lna_core.toml signs the core off on its own at the five corners.
 Its one row, core_balance, runs benches/core_block.spice on the extracted core
