@@ -55,7 +55,7 @@ signoff: venv extract
 		signoff run $$config || exit 1; \
 	done
 
-# every bench once at the crossings of the specification's ranges, outside CI
+# eleven benches once at the crossings named in crossings/crossings.toml, outside CI
 # a missed row still writes the report, and the target then fails with the run
 crossings: venv extract
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings; \

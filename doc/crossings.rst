@@ -1,10 +1,11 @@
 Crossings
 =========
 
-The crossings of the specification's ranges that no locked corner reaches are
-run outside CI. Each bench runs once at every corner below, on the extracted
-core with the bias, detector and decoupling blocks as schematics, and each
-figure is held to its row.
+The crossings named below are run outside CI. Other crossings of the
+specification's ranges, such as tt MOS with wcs or bcs passives, are not run.
+Each bench of the command below runs once at every crossing named, on the
+extracted core with the bias, detector and decoupling blocks as schematics,
+and each figure is held to its row.
 
 .. list-table::
    :header-rows: 1

@@ -132,8 +132,9 @@ Every figure below is given at these corners:
      - 85 C
      - wcs
 
-The crossings of these ranges that no corner above reaches are given in the
-crossings reference (``make crossings``).
+The crossings named in the crossings reference (``make crossings``) are
+given there. Other crossings of these ranges, such as tt MOS with wcs or bcs
+passives, are not run.
 
 Characteristics
 ---------------
@@ -200,12 +201,14 @@ with the tone falls beside the tone and not on it.
 Detector
 --------
 
-With TEST high, DET rises monotonically with the power of a 1.2 GHz tone at
-the input. The det_monotonic, det_slope and det_settling rows in the table
-above give its test range from -33 to -27 dBm. The transfer from -40 to -20
-dBm, tabulated under Detector transfer above, is drawn below from ``make
-detector``. Because the detector is square-law, its rise per dB grows with the
-power, so the least rise is that of the first step from -40 dBm.
+With TEST high, DET rises monotonically with the power of a 1.2 GHz tone at the
+input. The det_monotonic, det_slope and det_settling rows in the table above
+give its test range from -33 to -27 dBm. det_settling is the time after each 1
+dB step for DET to enter and stay within a tenth of that step's rise of its
+settled level. The transfer from -40 to -20 dBm, tabulated under Detector
+transfer above, is drawn below from ``make detector``. Because the detector is
+square-law, its rise per dB grows with the power, so the least rise is that of
+the first step from -40 dBm.
 
 .. image:: lna_detector.png
 
@@ -328,38 +331,9 @@ Views
      - model/lna.va, build/signoff/lna/spec/model/CORNER/model/model_card.spice
      - the model bench
 
-``make touchstone`` was run on 2026-12-23 on the extracted core. It wrote five
-files of 199 points from 0.1 to 10 GHz, with the reference planes at the
-board's ports, so the pads, bond wires, DC blocks and bias tee are inside them.
-Read back with scikit-rf they give the sp bench's own figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - S21 at 1.2 GHz (dB)
-     - S21 least in band (dB)
-     - S11 greatest in band (dB)
-   * - typical
-     - 16.59
-     - 15.98
-     - -21.78
-   * - slow
-     - 14.88
-     - 14.04
-     - -12.57
-   * - slow_cold
-     - 16.20
-     - 15.22
-     - -10.21
-   * - fast
-     - 16.66
-     - 16.03
-     - -20.17
-   * - fast_hot
-     - 14.97
-     - 13.97
-     - -16.41
+Each Touchstone file holds the sp bench's sweep with the reference planes at
+the board's ports, so the pads, bond wires, DC blocks and bias tee are inside
+it.
 
 .. image:: lna_core_layout.png
 

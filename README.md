@@ -296,8 +296,8 @@ another corner). `make layout` draws the core, `make extract` extracts it and
 merges its fingers, and `make plot` draws doc/lna_core_layout.png. The layout
 scripts run outside build/venv in the interpreter that PYTHON_EXE names, which
 must have KLayout's Python module.
-`make crossings` runs every bench once at the crossings of the specification's
-ranges and writes doc/crossings.rst, outside CI.
+`make crossings` runs eleven benches once at the crossings named in the
+crossings reference and writes that reference, doc/crossings.rst, outside CI.
 
 More targets make views and records for integration, outside CI:
 
@@ -335,5 +335,5 @@ and runs `make test`.
 - doc/attempts/: the recorded attempts behind each item left on signoff/pending.
 - doc/design_review.rst: the review findings, their fixes and what covers them.
 - doc/failures.rst: each design failure met so far, its cause and fix.
-- doc/crossings.rst: every bench at the crossings of the specification's ranges, written by `make crossings`.
+- doc/crossings.rst: the crossings reference, eleven benches at the crossings named in it, written by `make crossings`.
 - doc/mismatch_long.rst: 200 mismatch samples at slow, written by `make mismatch-long`.
