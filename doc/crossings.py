@@ -5,8 +5,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["ss_bcs_hot", "ss_bcs_cold", "ff_wcs_cold", "ff_wcs_hot", "ss_high_hot"]
 CONFIGS = ["signoff/lna.limits.toml", "signoff/lna.toml", "crossings/crossings.toml"]
+
+# the crossings as crossings/crossings.toml defines them, in its order
+CROSSINGS = tomllib.loads((ROOT / "crossings" / "crossings.toml").read_text())["corner"]
+CORNERS = [corner["name"] for corner in CROSSINGS]
 
 # schematic margins held before the core is drawn, tighter than the specification
 TARGETS = {"nf": ("max", 4.2), "s21_flatness": ("max", 1.2), "s11": ("max", -9.5)}
@@ -97,12 +100,8 @@ def main(path, command):
         "and each figure is held to its row.",
         "",
     ]
-    text += table([["Corner", "Process", "Supply", "Temperature", "Passives"],
-                   ["ss_bcs_hot", "ss", "1.08 V", "85 C", "bcs"],
-                   ["ss_bcs_cold", "ss", "1.08 V", "-40 C", "bcs"],
-                   ["ff_wcs_cold", "ff", "1.32 V", "-40 C", "wcs"],
-                   ["ff_wcs_hot", "ff", "1.32 V", "85 C", "wcs"],
-                   ["ss_high_hot", "ss", "1.32 V", "85 C", "wcs"]])
+    text += table([["Corner", "Process", "Supply", "Temperature", "Passives"]] +
+                  [[c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", c["res"]] for c in CROSSINGS])
     text += ["", f"The figures below come from ``{command}``, written by doc/crossings.py.", ""]
     text += table(body)
     text += ["", "Design margins", "--------------", "",
