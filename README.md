@@ -267,9 +267,11 @@ devices (the same nets, model, parameters and junction areas on each side, in
 either orientation) and writing each group as its finger with m set to the
 count. The kit's model divides the gate's outer fringe capacitance by ng, so a
 device written with ng would carry one finger's fringe. Written with m, each
-finger keeps its own, and the merged netlist simulates as Magic's netlist does
-(doc/design_review.rst gives both side by side). The schematic writes every MOS
-of the core the same way, as its drawn finger with m.
+finger keeps its own. The merged netlist once simulated as Magic's netlist did
+(doc/design_review.rst gives both side by side), but on the present core it
+reads S21 up to 0.09 dB higher and S11 up to 0.16 dB lower than Magic's
+netlist, an open item on signoff/pending. The schematic writes every MOS of the
+core the same way, as its drawn finger with m.
 
 ## Use
 
