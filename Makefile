@@ -110,9 +110,12 @@ lock:
 # drawn core, its extraction with each device's fingers merged, and its picture
 # the kit's PCell library writes and deletes a fixed file in the temporary
 # folder as it loads, so each tree gets its own to let two builds run at once
+# LU.b is checked here on every part of the N+ active, which the kit's deck
+# used by signoff does not do; a part beyond the tie reach fails the build
 layout:
 	mkdir -p build/tmp
 	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
+	$(PYTHON_EXE) layout/latchup.py build/layout/lna_core.gds
 
 extract: venv layout
 	signoff extract signoff/lna_core.toml lna_core -D merged=

@@ -62,16 +62,16 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - 15.42
    * - s21_flatness
      - at most 1.5
-     - 0.4698
-     - 0.8534
-     - 0.5352
-     - 1.167
-     - 0.6018
+     - 0.4696
+     - 0.8532
+     - 0.5356
+     - 1.168
+     - 0.6016
    * - s11
      - at most -8
      - -10.48
      - -11.16
-     - -11.7
+     - -11.69
      - -13.99
      - -21.71
    * - nf
@@ -127,23 +127,23 @@ The figures below come from ``signoff sim crossings/crossings.toml sp noise loop
      - at least 10
      - 14.11
      - 16
-     - 14.52
+     - 14.51
      - 14.03
      - 15.97
    * - compression
      - at least -0.5, at most 0.5
      - -0.4788
-     - -0.6778 (missed)
+     - -0.6779 (missed)
      - -0.7087 (missed)
      - -0.3703
      - -0.3625
    * - test_toggle
      - at least -0.1, at most 0.1
-     - -0.004206
-     - -0.00475
-     - -0.003714
-     - 0.0009586
-     - -0.002723
+     - -0.004218
+     - -0.005454
+     - -0.003802
+     - 0.0008303
+     - -0.002807
    * - test_toggle_det
      - at most 10
      - 1.631
@@ -213,22 +213,22 @@ core.
      - 3.873
    * - s21_flatness
      - at most 1.2
-     - 0.4698
-     - 0.8534
-     - 0.5352
-     - 1.167
-     - 0.6018
+     - 0.4696
+     - 0.8532
+     - 0.5356
+     - 1.168
+     - 0.6016
    * - s11
      - at most -9.5
      - -10.48
      - -11.16
-     - -11.7
+     - -11.69
      - -13.99
      - -21.71
 
 Misses
 ------
 
-- compression at ss_bcs_cold: -0.6778
+- compression at ss_bcs_cold: -0.6779
 - compression at ff_wcs_cold: -0.7087
 - nf margin at ss_bcs_hot: 4.413

@@ -346,7 +346,7 @@ Four items stay open, each after its recorded attempts:
 
 - compression, missed at slow and slow_cold, worst -1.00 dB at slow_cold
   (eight attempts),
-- IIP3 on the transistors, -14.96 to -18.61 dBm against the -12 dBm target
+- IIP3 on the transistors, -14.97 to -18.61 dBm against the -12 dBm target
   (four attempts, those of compression 5 to 8),
 - the blocker's desensitisation, 2.2 to 4.1 dB against the 1 dB target (the
   same four attempts),

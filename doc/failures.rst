@@ -463,3 +463,15 @@ those two nodesets, the loop bench reaches the sp bench's node voltages within
 0.3 mV at ss_bcs_cold, and five mismatch samples repeat their figures within
 0.0001 dB. The noise bench also runs with 1 Gohm from every node to ground, as
 the sp bench does, which raises NF by at most 0.003 dB.
+
+Substrate ties beyond the reach of LU.b
+---------------------------------------
+The tail rows and the cascode row had substrate ties only at the ends of their
+devices, which are 61.5 to 81.3 um long, so the middle of each lay up to 41 um
+from a tie, where LU.b allows 20 um for every part of the N+ active outside
+NWell. The kit's deck that signoff runs passes an N+ active shape when any part
+of it touches the grown ties, so DRC passed. Each of these rows now has a
+contacted p+ tie along its whole length under its VSS track, strapped to the
+track, and one runs under the ground band below RF, where M1's corner stood
+20.00 um from the nearest tie. layout/latchup.py checks the rule on every part
+of the N+ active in ``make layout``.

@@ -257,6 +257,32 @@ def tap(row, kind, net):
     row.x = x + 1.0 + 1.6
 
 
+# LU.b reads "each part of" the N+ active: a device longer than twice the reach
+# cannot be covered from taps at its ends, so its row gets a contacted p+ tie
+# along the whole of it, under the row's VSS track. The tie is strapped to the
+# track at every VSS stub that crosses it (a Via1 under the stub's Via2) and by
+# a Metal2 pad of its own where no stub crosses for more than TIE_STRAP um.
+TIE_STRAP = 5.0
+
+
+def tie_strip(row, x0, x1):
+    y_vss = row.y_below["VSS"]
+    assert min(row.y_below.values()) == y_vss, "the tie runs under the lowest track, where no other net's stub ends"
+    pcell("ptap1", x0, y_vss - 0.3, w=f"{grid(x1 - x0):.3f}u", l="0.6u")
+    rect("Metal1", x0 + 0.16, y_vss - 0.2, x1 - 0.16, y_vss + 0.2)
+    stubs = sorted(x for net, x, _, up in row.stubs if net == "VSS" and not up and x0 + 0.5 < x < x1 - 0.5)
+    straps = list(stubs)
+    for left, right in zip([x0] + stubs, stubs + [x1]):
+        count = int((right - left) // TIE_STRAP)
+        straps += [left + (right - left) * (k + 1) / (count + 1) for k in range(count)]
+    for x in straps:
+        rect("Via1", x - 0.095, y_vss - 0.095, x + 0.095, y_vss + 0.095)
+        if x not in stubs:
+            rect("Metal2", x - 0.2, y_vss - 0.2, x + 0.2, y_vss + 0.2)
+            rect("Via2", x - 0.095, y_vss - 0.095, x + 0.095, y_vss + 0.095)
+    return len(straps)
+
+
 def res(row, size, nets, turned=False):
     width, length = size
     upper, lower = nets
@@ -308,6 +334,9 @@ ground = (x_rf + 0.02, y_rf - 3.4, x_rf + RF[0] - 0.02, y_rf - 0.13)
 rect("Metal1", *ground)
 ground_cuts = stack(ground[0], ground[1], ground[2], y_rf - 0.5, "Metal2", "TopMetal2")
 ground_cuts.update({"Via1": cuts("Via1", ground[0], ground[1], ground[2], y_rf - 0.5)})
+# a contacted p+ tie under the ground band, so that all of M1 lies well inside
+# the tie reach and not only within it from the taps of the row above
+pcell("ptap1", x_rf + 0.5, ground[1] + 0.3, w=f"{RF[0] - 1.0:g}u", l="0.6u")
 
 # M1's source bar lands 3 um above RF's terminal, the S plate fills the gap
 m1_row = Row(y_rf + RF[1] + 0.43 + 3.0 - 0.35, [], ["d1", "IN"])
@@ -385,12 +414,14 @@ tail_finger = M7[0] / M7[2]
 assert M8[0] / M8[2] == tail_finger == M12N[0] / M12N[2] and M7[1] == M8[1] == M12N[1]
 for drains in tail_rows:
     row = Row(y, ["VSS"], ["t5", "t3", "VSS", "r12", "VBN"])
+    x_tie = row.x
     tap(row, "ptap1", "VSS")
     mos(row, "nmos", (2 * tail_finger, M7[1], 2), ("VSS", "VSS", "VSS"))
     row.x += max(0.0, (len(tail_rows[1]) - len(drains)) * (M7[1] + 0.38))
     mos(row, "nmos", (2 * len(drains) * tail_finger, M7[1], 2 * len(drains)), (drains, "VBN", "VSS"))
     mos(row, "nmos", (2 * tail_finger, M7[1], 2), ("VSS", "VSS", "VSS"))
     tap(row, "ptap1", "VSS")
+    tie_strip(row, x_tie, row.x - 1.6)
     y = row.finish() + 1.0
 
 # output and replica pairs: one common-centroid row of equal units, dummies at both ends
@@ -410,10 +441,12 @@ y = row.finish() + 1.0
 
 # cascodes at the OUT edge
 row = Row(y, ["VSS", "b", "d4"], ["OUT", "VDDO", "VDD"])
+x_tie = row.x
 tap(row, "ptap1", "VSS")
 mos(row, "nmos", M3C, ("OUT", "VDD", "b"))
 mos(row, "nmos", M4C, ("VDDO", "VDD", "d4"))
 tap(row, "ptap1", "VSS")
+tie_strip(row, x_tie, row.x - 1.6)
 y_top = row.finish()
 
 # loop capacitors among the devices

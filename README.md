@@ -80,7 +80,7 @@ parameters, 1 nH and 80 fF by default.
 ## Results
 
 Every figure below is from one `signoff run signoff/lna.toml` (signoff 1.6c, run
-on 2026-12-24 on this tree's circuits and benches) with lna_core as drawn and
+on 2026-12-25 on this tree's circuits and benches) with lna_core as drawn and
 extracted (build/extracted/lna_core_merged.spice, each device as its drawn
 finger with m) and the bias, detector, decoupling and pin-protection blocks as
 schematics, at the four locked corners and the project's fifth: typical (tt,
@@ -96,13 +96,13 @@ bench. The table is printed by doc/results.py from that run's values.
 The run ended in SIGNOFF OPEN with three rows open, each on signoff/pending
 with its recorded attempts (doc/attempts/): compression misses at slow and
 slow_cold (worst -1.00 dB at slow_cold, eight attempts) and holds at the other
-three corners, iip3_transistors reads -14.96 to -18.61 dBm against its -12 dBm
+three corners, iip3_transistors reads -14.97 to -18.61 dBm against its -12 dBm
 target, and blocker_desense 2.16 to 4.10 dB against its 1 dB target (four
 attempts each, those of compression 5 to 8). All three moved with the output
 pair's even split (core_balance) and with the gain at 1.2 GHz, as
 signoff/pending says. The amplifier is unconditionally stable over the
 package's spread (mu_package, 81 combinations of wire groups at 0.7, 1 and 1.3
-nH and pads at 60, 80 and 120 fF at each corner, least 1.075 at fast) and with
+nH and pads at 60, 80 and 120 fF at each corner, least 1.076 at fast) and with
 TEST high (mu_test, least 1.187). The VG1 buffer carries 122 to 170 uA against
 its 150 uA design current (vg1_buffer_current). The model's IIP3 agrees with
 the transistors' within 0.23 dB (model_iip3_error), and DET settles within 393
@@ -121,9 +121,9 @@ corners and at that crossing.
 
 | Row | Limit | Unit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| s21 | at least 10 | dB | 15.43 | 14.17 | 15 | 15.14 | 13.8 |
-| s21_flatness | at most 1.5 | dB | 0.7049 | 0.6533 | 0.7618 | 0.692 | 0.9947 |
-| s11 | at most -8 | dB | -17.48 | -11.56 | -9.327 | -15.39 | -13.9 |
+| s21 | at least 10 | dB | 15.43 | 14.17 | 14.99 | 15.14 | 13.8 |
+| s21_flatness | at most 1.5 | dB | 0.7048 | 0.6537 | 0.7623 | 0.6918 | 0.9951 |
+| s11 | at most -8 | dB | -17.48 | -11.56 | -9.325 | -15.39 | -13.9 |
 | nf | at most 4.5 | dB | 3.51 | 4.289 | 3.164 | 3.116 | 4.2 |
 | s21_mismatch | at least -1, at most 1 | dB |  | -0.56 to 0.33 (40 samples) |  |  |  |
 | phase_margin | at least 55 | deg | 105.9 | 131.6 | 121.5 | 110.5 | 123.5 |
@@ -131,26 +131,26 @@ corners and at that crossing.
 | startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | 1 | 1 |
 | power | at most 20 | mW | 19.68 |  |  |  |  |
 | det_monotonic | at least 1 |  | 1 | 1 | 1 | 1 | 1 |
-| det_slope | at least 2 | mV/dB | 8.257 | 5.887 | 8.164 | 7.459 | 5.708 |
+| det_slope | at least 2 | mV/dB | 8.256 | 5.887 | 8.164 | 7.458 | 5.708 |
 | det_settling | at most 200 | ns | 120.5 | 146.3 | 145.5 | 97.94 | 144.7 |
 | function_typical | at least 10 | dB | 16.06 |  |  |  |  |
 | function | at least 10 | dB | 16.06 | 14.74 | 15.66 | 15.7 | 14.56 |
-| model_agreement | at most 0.5 | dB | 0.1021 | 0.1362 | 0.06216 | 0.06525 | 0.1054 |
+| model_agreement | at most 0.5 | dB | 0.1018 | 0.1361 | 0.06189 | 0.06492 | 0.1052 |
 | iip3 | at least -8 | dBm | -15.14 | -15.41 | -18.51 | -15.25 | -15.34 |
 | det_nf_cost | at most 0.2 | dB | 0.002719 | 0.004155 | 0.002554 | 0.002057 | 0.004564 |
 | core_area | no limit | um2 |  |  |  |  | 1.24e+05 (the bounding box of lna_core) |
-| mu_package | at least 1 |  | 1.131 (least of 81) | 1.148 (least of 81) | 1.146 (least of 81) | 1.075 (least of 81) | 1.147 (least of 81) |
+| mu_package | at least 1 |  | 1.131 (least of 81) | 1.148 (least of 81) | 1.146 (least of 81) | 1.076 (least of 81) | 1.147 (least of 81) |
 | mu_test | at least 1 |  | 1.192 | 1.192 | 1.187 | 1.189 | 1.192 |
-| model_s11 | at most -8 | dB | -22.43 | -17.63 | -15.89 | -19.03 | -17.39 |
-| model_iip3_error | at most 1 | dB | 0.179 | 0.155 | 0.1047 | 0.224 | 0.1168 |
+| model_s11 | at most -8 | dB | -22.44 | -17.63 | -15.89 | -19.04 | -17.39 |
+| model_iip3_error | at most 1 | dB | 0.1794 | 0.155 | 0.1047 | 0.2245 | 0.1169 |
 | s21_fast_hot | at least 10 | dB |  |  |  |  | 14.75 (fast temp=85 vdd=1.08) |
-| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.371 (fast temp=85 vdd=1.08) |
-| s21_flatness_fast_hot_1v32 | at most 1.5 | dB |  |  |  |  | 1.167 (fast_hot vdd=1.32) |
+| s21_flatness_fast_hot | at most 1.5 | dB |  |  |  |  | 0.3712 (fast temp=85 vdd=1.08) |
+| s21_flatness_fast_hot_1v32 | at most 1.5 | dB |  |  |  |  | 1.168 (fast_hot vdd=1.32) |
 | s11_fast_hot | at most -8 | dB |  |  |  |  | -13.49 (fast temp=85 vdd=1.08) |
 | compression | at least -0.5, at most 0.5 | dB | -0.4251 | -0.546 | -0.9995 | -0.4766 | -0.4791 |
-| iip3_transistors | at least -12 | dBm | -14.96 | -15.56 | -18.61 | -15.03 | -15.22 |
-| blocker_desense | at least -1, at most 1 | dB | 2.64 | 2.508 | 4.098 | 2.385 | 2.162 |
-| test_toggle | at least -0.1, at most 0.1 | dB | -0.003578 | -0.002678 | 0.003181 | -0.003715 | -0.002535 |
+| iip3_transistors | at least -12 | dBm | -14.97 | -15.56 | -18.61 | -15.03 | -15.22 |
+| blocker_desense | at least -1, at most 1 | dB | 2.64 | 2.506 | 4.098 | 2.379 | 2.161 |
+| test_toggle | at least -0.1, at most 0.1 | dB | -0.003306 | -0.002848 | 0.003655 | -0.003786 | -0.002537 |
 | test_toggle_det | at most 10 | mV | 1.543 | 1.356 | 0.9695 | 1.653 | 1.562 |
 | det_enable | at most 500 | ns | 319.2 | 372.5 | 344.4 | 263.6 | 392.9 |
 | vg1_buffer_overshoot | at most 13 | % | 0 | 0 | 0 | 0 | 0 |
@@ -223,6 +223,18 @@ proportion. M12 stands on the riser of X. CISN stands west of the riser of IN,
 just above the ground band. RISN lies between its bottom plate and the band,
 which its VSS end joins through a via stack.
 
+Substrate ties stand at both ends of the tail, pair and cascode rows, between
+the two cascodes, and at intervals along the pair row and the row of M2 above
+M1. The shared-gate tail devices are 79.5 and 81.3 um long and each cascode
+61.5 um, more than twice the 20 um reach of LU.b, so the two tail rows and the
+cascode row also have a contacted p+ tie along their whole length, under the
+row's VSS track and strapped to it. Another runs under the ground band below
+RF, so all of M1 lies well inside the reach. The kit's deck that signoff runs
+passes an N+ active shape when any part of it lies within the reach, so `make
+layout` also runs layout/latchup.py, which grows the contacted p+ ties outside
+NWell by 20 um, prints the farthest distance of the N+ active outside NWell
+from them, and fails the build on any part left beyond.
+
 M3 to M6 are one row of 15-finger units mirrored about its centre, with M3 and
 M4 taking four units each, M5 and M6 two each, and a dummy at each end. The
 tails M7, M8 and the two M12N fingers share one gate in two rows of two-finger
@@ -233,10 +245,11 @@ RD1 and RD2 are nine interleaved unit bars between two dummy bars.
 |---|---|
 | Bounding box | 518.5 by 239.2 um (124,012 um2) |
 | Metal in series with RF | 67 mohm, as the script prints it per layer |
-| DRC, kit deck | no errors |
+| DRC, kit deck as signoff runs it, without density or antenna rules | no errors |
+| LU.b on every part of the N+ active outside NWell (layout/latchup.py) | farthest part 13.18 um from a contacted p+ tie, at most 20 um |
 | LVS | 56 devices and 12 ports match |
 | MOS devices extracted by Magic | 1015 fingers, merged to 45 groups of identical fingers |
-| Wiring capacitance kept by the merge | 2375 fF of 2375 fF |
+| Wiring capacitance kept by the merge | 2376 fF of 2376 fF |
 
 The wiring capacitance of a net below is the sum of the extracted capacitors
 on it. Several of the larger remaining pairs join the terminals of one device
