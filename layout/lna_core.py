@@ -280,7 +280,6 @@ def tie_strip(row, x0, x1):
         if x not in stubs:
             rect("Metal2", x - 0.2, y_vss - 0.2, x + 0.2, y_vss + 0.2)
             rect("Via2", x - 0.095, y_vss - 0.095, x + 0.095, y_vss + 0.095)
-    return len(straps)
 
 
 def res(row, size, nets, turned=False):
